@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile  Build, test and sign-off of bionic-biquad
+# ==============================================================================
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+TCLSH     ?= tclsh
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+
+.PHONY: all netlist rtl test signoff calibrate clean
+
+all: netlist rtl
+
+# ------------------------------------------------------------------------------
+# Leaf cells from xschem
+# ------------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Calibration controller for d_cosim
+# ------------------------------------------------------------------------------
+rtl: build/sar/biquad_sar.vvp
+
+build/sar/biquad_sar.vvp: rtl/biquad_sar.sv
+	@mkdir -p build/sar
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: all
+	$(TCLSH) tests/all.tcl
+	signoff run signoff/biquad.toml
+
+# Main job: calibration at the typical corner, with f0, Q and the final code
+calibrate: all
+	signoff sim signoff/biquad.toml calibrate --corner tt
+
+clean:
+	rm -rf build

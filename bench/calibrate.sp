@@ -1,0 +1,44 @@
+* bionic-biquad calibrate: enable, calibration, ring-down, quiet supply
+* ==============================================================================
+* calibrate.sp  Start-up calibration and ring-down of the whole IP
+* ==============================================================================
+.include $ROOT/bench/fixture.spice
+.include $ROOT/bench/whole_ip.spice
+
+* Coil at vag with a 10 mV step for the ring-down
+vcoil  coil vag pwl(0 0 34u 0 34.001u 10m)
+rcoil  coil in 1k
+
+.control
+save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vam_bp) i(vdd)
+tran 2n 40u
+
+* Calibration time from enable
+let done_share = v(done) / v(vdd)
+meas tran t_done when done_share=0.5 rise=1
+let cal_time_us = (t_done - 0.5005e-6) * 1e6
+
+* Final code and lock
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  let share = v(code$bit) / v(vdd)
+  meas tran level_$bit find share at=33u
+  let code = code + weight * (level_$bit gt 0.5)
+  let weight = 2 * weight
+end
+meas tran done_level find done_share at=33u
+let locked = (done_level gt 0.5) * (code gt 0) * (code lt 63)
+
+* Supply power after calibration, before the step
+meas tran supply_current avg i(vdd) from=31u to=33u
+meas tran supply_voltage avg v(vdd) from=31u to=33u
+let power_mw = -supply_current * supply_voltage * 1e3
+
+print cal_time_us code locked power_mw
+
+set wr_singlescale
+set wr_vecnames
+wrdata ringdown.txt i(vam_bp)
+.endc
+.end

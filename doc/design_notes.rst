@@ -1,0 +1,123 @@
+.. ==============================================================================
+.. design_notes.rst  Design failures met, with cause and fix
+.. ==============================================================================
+
+Design notes
+============
+
+1 Circuits
+----------
+
+Each note gives a failure met while designing, its cause and the fix now in
+the design. Figures are from schematic runs at the named corner.
+
+1.1 PMOS threshold
+   The normal-VT PMOS (pfet_01v8) needs 1.1 to 1.4 V of gate drive at
+   microamp currents at ss, 1.62 V, -40 C, which leaves no headroom under a
+   degenerated diode. Every analog PMOS is pfet_01v8_lvt.
+
+1.2 PMOS signal copies and offset
+   pfet_01v8_lvt matches at about 10.9 mV um, so PMOS copies of the 18 uA
+   pair current would have used most of the low-pass offset budget. The
+   signal copies are NMOS, and the PMOS devices carry only standing currents
+   and are sized large.
+
+1.3 OTA2 gain lost at the fold
+   OTA2 lost 19 % of its gm because the fold node moved across the output
+   conductance of an uncascoded PMOS copy. Both OTAs are folded cascodes with
+   fold points referenced to vdd. The same change removed a conflict between
+   the pair's source, which follows vag, and an NMOS fold diode referenced to
+   vss, for which no level fitted both ss at 1.62 V and ff at 1.98 V.
+
+1.4 DAC range in gm
+   Near an inversion coefficient of 1, gm grows only as about I^0.6, so the
+   top code at the slow corner reached 1.99 MHz. The OTA pairs run at a lower
+   inversion coefficient (W/L 70 and 11.67 at L = 1 um), and the DAC has a
+   base leg of 25 units, so 2.000 MHz lies inside the range at every corner
+   with 3.8 % margin at slow and 5.5 % at fast.
+
+1.5 Degeneration drop at the top code
+   Standing currents that scale with ibias pushed a 0.2 V degeneration drop to
+   0.31 V at the slow corner's top code, and those devices left saturation.
+   The design drop is 0.15 V and the PMOS density was halved.
+
+1.6 OTA1 distortion
+   OTA1's inner branch stood at 0.1 of the tail current against 0.05 of
+   signal, and band-pass THD reached 3.5 % at tt and 9.6 % at slow. The
+   standing share is 0.3 of the tail, and THD is 0.06 % at tt.
+
+1.7 X2 loop margin
+   The uncompensated X2 loop had 11 to 32 deg of margin near 100 MHz. A
+   150 fF capacitor on the output of DDA2 compensates it.
+
+1.8 Loop excess delay
+   The two-integrator loop carries about 6 ns of excess delay, mostly in
+   OTA2's fold mirror, which raises Q and fills the notch. A capacitor at x2
+   cannot cancel it, because the X2 loop must then be slowed by as much as
+   the capacitor leads. C2 returns to vag through 800 Ohm instead, a 6.4 ns
+   lead that leaves -0.1, -0.6 and +1.2 ns net at tt, slow and fast.
+
+1.9 Narrow cascode-bias device
+   A 2 um wide cascode-bias device ran 20 % low at ss through the
+   narrow-width threshold shift. The 4 um unit is kept.
+
+1.10 Bias and DAC mirrors
+   Mirrors built from unequal widths or one wide device were off by 19 to
+   40 % through narrow-width effects and model bins, and a self-cascode top
+   device of L = 0.5 um let the bias outputs drift 2.5 % over their range.
+   Mirrors use identical unit devices, and self-cascode tops are L = 2 um.
+
+1.11 Switches in the ib1 path
+   Off-state leakage of low-VT select switches added 10 to 39 % to ib1 at
+   105 C. The Q ratio legs of the DAC are selected at their gates, so no
+   switch stands in the ib1 path. The ratios are set by width, because the
+   low-VT threshold depends on length and length scaling left -2.3 % error at
+   the slow corner.
+
+1.12 DAC stack headroom
+   A 4/4 um stack needed 1.17 V of gate drive at the slow corner, and the
+   pass switches at the diode node stopped conducting (ratio error -2.8 %).
+   The stack devices are 8 um wide.
+
+1.13 vag buffer
+   A gain resistor in the first stage cancelled the mirror's doubling and
+   added parasitic capacitance. The first stage has a cascoded mirror load
+   and a follower. The floating divider tap put the input pair's capacitance
+   on a 225 kOhm node, with a pole at 3 to 5 MHz, so 0.3 pF of MIM goes from
+   the tap to each rail. Level-shift spread over corners gave 11 to 33 mV of
+   offset until a matching shift diode was placed in the diode branch. The tap
+   is pulled to 0 V while en is low, because holding it at vdd gave 290 mV of
+   overshoot at start-up.
+
+1.14 Start-up of the filter
+   In the first whole-circuit run the filter began calibration with node a
+   and b far from vag. While the bias and the DAC came up (about 1 us after
+   en), the X stages charged C1 and C2 towards a rail with the OTAs still
+   off, and the detector saw 600 mV excursions that outlasted the first wait.
+   Nodes a and b are now tied to vag through transmission gates while cal and
+   done are both low, that is until the controller starts the calibration.
+
+2 Testbenches
+-------------
+
+2.1 Redirection in ngspice control blocks
+   A comparison written with > or < in a .control block is read as an output
+   or input redirect. The decks use gt and lt.
+
+2.2 alter before the first analysis
+   An alter of a source's AC magnitude is ignored until the circuit has been
+   set up, so the stability deck runs an operating point first.
+
+2.3 Phase margin of the X loops
+   The filter's own resonance shows in the X loops below 5 MHz, and
+   continuous phase from 1 kHz carries a multiple of 360 deg. The margin is
+   read from the wrapped phase at the last unity crossing.
+
+2.4 Trapezoidal ringing
+   Trapezoidal integration rang point to point on diode currents and made the
+   DAC's 32 to 31 step look like 0.5 us. The DAC settling deck uses gear.
+
+2.5 Figures from measures
+   Every result of meas in a deck is printed as name = value, so it is read
+   as a figure of the testbench. Names of intermediate measures are kept apart
+   from the names of figures that rows judge.
