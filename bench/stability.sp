@@ -16,14 +16,14 @@ rcoil  vag in 1k
 * ------------------------------------------------------------------------------
 * The analog IP with its three senses broken
 * ------------------------------------------------------------------------------
-xbias  vdd vss iref en ib_dac ib_dva1 ib_dva2 ib_vag       biquad_bias
+xbias  vdd vss iref en ib_dac ib_dva1 ib_dva2 ib_vag ib_lat biquad_bias
 xvag   vdd vss en ib_vag vag vag_sense                     biquad_vag
 xdac   vdd vss ib_dac code0 code1 code2 code3 code4 code5
 +      qsel0 qsel1 en ib1 ib2                              biquad_dac
 xcore  vdd vss vag ib_dva1 ib_dva2 ib1 ib2 fin
 +      out_bp out_lp out_br ocal x1 xs1 x2 xs2 cal done   biquad_core
 xmux   vdd vss in clk_ref cal fin vag                      biquad_mux
-xlatch vdd vss vag ocal clk_ref cal cmp                    biquad_latch
+xlatch vdd vss vag ib_lat ocal clk_ref cal cmp             biquad_latch
 cw_cmp cmp vss 5f
 
 * ------------------------------------------------------------------------------

@@ -97,6 +97,54 @@ the design. Figures are from schematic runs at the named corner.
    Nodes a and b are now tied to vag through transmission gates while cal and
    done are both low, that is until the controller starts the calibration.
 
+1.15 Latch kickback
+   With a clocked tail and a 12/2 um input pair, the pair's channel charge
+   moved the AC-coupled inputs by about 300 mV at each edge. The difference
+   between the ical node (20 fF) and its replica (55 fF) turned about 40 mV of
+   that into a differential error ahead of the decision, and every small
+   decision came out wrong. The tail stays on through the calibration and only
+   the outputs are precharged, so the pair already conducts at the edge, and a
+   narrow, long pair (4/12 um) cuts the kick through the drain overlap.
+
+1.16 Latch memory
+   A NAND set-reset latch placed directly on the StrongARM outputs loaded
+   them unequally with its stored state, and +2.4 mV was decided as low. Two
+   equal inverters feed a NOR set-reset latch instead.
+
+1.17 Latch offset
+   A 3/8 um pair gave 1.79 mV sigma through narrow-width mismatch and the
+   0.95 gain of the coupling. The 4/12 um pair gives 1.49 mV (30 samples, tt).
+
+1.18 Latch tail bias
+   The first latch tail was a long NMOS with its gate at cal, so its current
+   moved from 1.7 to 3.7 uA over the corners and followed no reference. The
+   tail is now a mirror of a 2 uA output of the bias block (ib_lat), switched
+   by cal.
+
+1.19 Mux on-resistance and edge spikes
+   A 2 um input gate measured 8.1 kOhm at the slow corner, so it was widened to
+   4 um (3.3 kOhm). A lead capacitor alone across the upper divider resistor
+   would put about 0.7 V spikes on fin at every edge, so 1.6 pF from the
+   divider tap to vss holds the overshoot near twice the step and returns the
+   edge charge to vss rather than vag.
+
+1.20 Detector phase
+   With the lead capacitor set for the latch's own lag (83 fF), the first
+   closed-loop runs ended 1.8 to 2.0 % high in f0 at all three corners. The
+   band-pass current lags by about 10 deg at f0 through OTA1 and X1, and that
+   lag was not nulled. The lead capacitor is 120 fF, and f0 after calibration
+   is within 0.4 % at the three corners.
+
+1.21 Escaped names from synthesis
+   Yosys recoded the controller's state register and wrote an escaped name.
+   The state register carries fsm_encoding = "none".
+
+1.22 Reset in plain Verilog
+   If en starts at 0 with no edge, the asynchronous reset never fires in a
+   Verilog simulation and the outputs stay unknown until the first clock edge.
+   The controller's testbench drives en from x to 0. In d_cosim the outputs
+   start at 0.
+
 2 Testbenches
 -------------
 
@@ -117,7 +165,11 @@ the design. Figures are from schematic runs at the named corner.
    Trapezoidal integration rang point to point on diode currents and made the
    DAC's 32 to 31 step look like 0.5 us. The DAC settling deck uses gear.
 
-2.5 Figures from measures
+2.5 Operating point of the latch
+   An operating point with cal high lands on the latches' metastable point
+   (59 uA at tt). Idle currents are taken from a short transient.
+
+2.6 Figures from measures
    Every result of meas in a deck is printed as name = value, so it is read
    as a figure of the testbench. Names of intermediate measures are kept apart
    from the names of figures that rows judge.

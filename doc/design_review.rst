@@ -75,8 +75,9 @@ testbench, row or run that covers it.
      - en is level-sensitive and must stay low while vdd ramps. Reset is
        asserted at once and released through two flip-flops on clk_ref, and
        en low at any time resets.
-     - The reset test in Icarus (logic_reset) comes with the controller's
-       bench, which is not built yet. A run that drops en during calibration
+     - The reset test in Icarus (logic_reset) is not built yet and is listed
+       as open. A scratch testbench of the controller covered it but is not
+       part of the project. A run that drops en during calibration
        is a make target that comes later.
    * - 7
      - Fast corner. A 100 mVpp calibration square compresses OTA2's gm, so
@@ -122,18 +123,22 @@ testbench, row or run that covers it.
        2.06 to 1. A high-RC part enabled at 105 C ends at code 63 with f0
        2.7 to 4.5 % low, and a low-RC part at -40 C ends at code 0.
      - serious
-     - The DAC base leg is 25 units (I_B2 = Iu (25 + code)), so the DAC spans
-       3.5 to 1 in current, and the unit current was raised to 0.75 uA to keep
-       the typical code near the middle.
-     - calibrate (function, f0_cal) at every corner. The crossing runs are a
-       make target that comes later.
+     - The DAC base leg is 25 units (I_B2 = 0.75 uA (25 + code)), so it spans
+       3.5 to 1 in current, and the OTA pairs run below an inversion
+       coefficient of 1 (W/L 70 and 11.67), where gm follows current more
+       closely.
+     - calibrate (function, f0_cal) at every corner: the calibrated code is
+       52 at slow and 2 at fast, so the fast side has little margin. The
+       crossing runs that would show the margin have not been run and are
+       listed as open.
    * - 13
      - Typical corner. The loop's excess delay tau_e adds a negative
        conductance at node a. Retuning I_B1 restores Q, but the band-reject
        residue at its null stays at Q w0 tau_e of the passband, about 16 dB at
        3 ns against the 20 dB row and far from the 40 dB stretch row.
      - serious
-     - A grounded lead capacitance at x2 of about tau_e / R3 cancels the
-       delay inside the loop.
+     - C2 returns to vag through 800 Ohm, a lead of about 6.4 ns that cancels
+       the loop's delay inside the loop. A capacitance at x2 was rejected,
+       because the X2 loop must then be slowed by as much as it leads.
      - function_notch row (transistors, typical). The notch_depth stretch row
        of the model comes with the model.

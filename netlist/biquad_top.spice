@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Bias and analog ground
 * ------------------------------------------------------------------------------
-xbias  vdd vss iref en ib_dac ib_dva1 ib_dva2 ib_vag       biquad_bias
+xbias  vdd vss iref en ib_dac ib_dva1 ib_dva2 ib_vag ib_lat biquad_bias
 xvag   vdd vss en ib_vag vag vag                           biquad_vag
 
 * ------------------------------------------------------------------------------
@@ -29,7 +29,7 @@ xcore  vdd vss vag ib_dva1 ib_dva2 ib1 ib2 fin
 * Calibration path
 * ------------------------------------------------------------------------------
 xmux   vdd vss in clk_ref cal fin vag                      biquad_mux
-xlatch vdd vss vag ocal clk_ref cal cmp                    biquad_latch
+xlatch vdd vss vag ib_lat ocal clk_ref cal cmp             biquad_latch
 
 * ------------------------------------------------------------------------------
 * Wire loads between blocks (estimates)

@@ -15,6 +15,7 @@ C {opin.sym} -380 -320 0 0 {name=p5 lab=ib_dac}
 C {opin.sym} -380 -280 0 0 {name=p6 lab=ib_dva1}
 C {opin.sym} -380 -240 0 0 {name=p7 lab=ib_dva2}
 C {opin.sym} -380 -200 0 0 {name=p8 lab=ib_vag}
+C {opin.sym} -380 -160 0 0 {name=p9 lab=ib_lat}
 T {NMOS diode and copy
 ------------------------------------} -60 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MN1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -229,6 +230,24 @@ C {lab_pin.sym} 1020 1740 0 0 {name=l138 lab=pg}
 C {lab_pin.sym} 1060 1710 0 1 {name=l139 lab=pvag}
 C {lab_pin.sym} 1060 1740 0 1 {name=l140 lab=vdd}
 T {self-cascode top, L = 2 holds 2 % up to vdd - 0.45 V} 1150 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1840 0 0 {name=MP23 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1810 0 1 {name=l_MP23_t lab=vdd}
+C {lab_pin.sym} -20 1840 0 0 {name=l_MP23_g lab=pg}
+C {lab_pin.sym} 20 1870 0 1 {name=l_MP23_b2 lab=plat}
+C {lab_pin.sym} 20 1840 0 1 {name=l_MP23_k lab=vdd}
+T {ib_lat unit 1 uA} 110 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1840 0 0 {name=MP24 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1810 0 1 {name=l_MP24_t lab=vdd}
+C {lab_pin.sym} 500 1840 0 0 {name=l_MP24_g lab=pg}
+C {lab_pin.sym} 540 1870 0 1 {name=l_MP24_b2 lab=plat}
+C {lab_pin.sym} 540 1840 0 1 {name=l_MP24_k lab=vdd}
+T {ib_lat unit 1 uA} 630 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1840 0 0 {name=MPC_lat L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1810 0 1 {name=l_MPC_lat_t lab=plat}
+C {lab_pin.sym} 1020 1840 0 0 {name=l_MPC_lat_g lab=pg}
+C {lab_pin.sym} 1060 1870 0 1 {name=l_MPC_lat_b2 lab=ib_lat}
+C {lab_pin.sym} 1060 1840 0 1 {name=l_MPC_lat_k lab=vdd}
+T {self-cascode top, 8 um a unit as on every output} 1150 1810 0 0 0.2 0.2 {}
 T {Enable
 ------------------------------------} -60 1920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

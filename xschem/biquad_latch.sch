@@ -10,6 +10,7 @@ biquad_latch.sch  Detector load, coupling and StrongARM latch
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -60 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -20 0 0 {name=p3 lab=vag}
+C {ipin.sym} -200 -180 0 0 {name=p8 lab=ib_lat}
 C {iopin.sym} -200 20 0 0 {name=p4 lab=ical}
 C {ipin.sym} -200 60 0 0 {name=p5 lab=clk_ref}
 C {ipin.sym} -200 100 0 0 {name=p6 lab=cal}
@@ -146,12 +147,24 @@ C {lab_pin.sym} 1580 980 0 1 {name=l79 lab=calb}
 C {lab_pin.sym} 1620 1010 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1620 980 0 1 {name=l81 lab=vss}
 T {cal again} 1710 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1700 0 0 {name=M15 L=12 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1670 0 1 {name=l82 lab=tail}
-C {lab_pin.sym} 380 1700 0 1 {name=l83 lab=calon}
-C {lab_pin.sym} 420 1730 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 420 1700 0 1 {name=l85 lab=vss}
-T {long tail, on for the whole calibration at 1.7 to 3.7 uA: the pair is already conducting at the edge, so its channel charge does not kick the inputs ahead of the decision} 510 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1700 0 0 {name=M15 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1670 0 1 {name=l_M15_t lab=tail}
+C {lab_pin.sym} 380 1700 0 0 {name=l_M15_g lab=ib_lat}
+C {lab_pin.sym} 420 1730 0 1 {name=l_M15_b2 lab=tail_switch}
+C {lab_pin.sym} 420 1700 0 1 {name=l_M15_k lab=vss}
+T {tail mirror, 2 uA from ib_lat: the pair already conducts at the edge, so its channel charge does not kick the inputs ahead of the decision} 510 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M15S L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l_M15S_t lab=tail_switch}
+C {lab_pin.sym} 380 1800 0 0 {name=l_M15S_g lab=calon}
+C {lab_pin.sym} 420 1830 0 1 {name=l_M15S_b2 lab=vss}
+C {lab_pin.sym} 420 1800 0 1 {name=l_M15S_k lab=vss}
+T {tail on for the whole calibration} 510 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=M15D L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 1 {name=l_M15D_t lab=ib_lat}
+C {lab_pin.sym} 880 1800 0 0 {name=l_M15D_g lab=ib_lat}
+C {lab_pin.sym} 920 1830 0 1 {name=l_M15D_b2 lab=vss}
+C {lab_pin.sym} 920 1800 0 1 {name=l_M15D_k lab=vss}
+T {ib_lat diode, same device as the tail} 1010 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1500 0 0 {name=M16 L=12 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l86 lab=p}
 C {lab_pin.sym} 180 1500 0 1 {name=l87 lab=inp}
