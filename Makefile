@@ -9,7 +9,7 @@ TCLSH     ?= tclsh
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist rtl test signoff calibrate clean
+.PHONY: all netlist rtl sar-reset test calibrate clean
 
 all: netlist rtl
 
@@ -33,6 +33,12 @@ rtl: build/sar/biquad_sar.vvp
 build/sar/biquad_sar.vvp: rtl/biquad_sar.sv
 	@mkdir -p build/sar
 	iverilog -g2012 -o $@ $<
+
+# Reset test in Icarus, the command of the sar_reset testbench
+sar-reset: rtl/biquad_sar.sv bench/sar_reset.sv
+	@mkdir -p build/sar
+	@iverilog -g2012 -o build/sar/sar_reset.vvp rtl/biquad_sar.sv bench/sar_reset.sv
+	@vvp -n build/sar/sar_reset.vvp
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -65,8 +65,10 @@ testbench, row or run that covers it.
        decided on start-up ringing of 18 to 85 mV against a 20 mV signal, and
        f0 ends 4.8 % low.
      - serious
-     - The controller waits 7 cycles. Filter nodes start at vag because C1
-       and C2 return to it.
+     - The controller waits 7 cycles. C1 and C2 return to vag, and nodes a
+       and b are held at vag until the controller starts the calibration,
+       because the bias and the DAC come up about 1 us after en and the X
+       stages would otherwise charge C1 and C2 towards a rail.
      - startup row (node a settled), calibrate (cal_time, f0_cal).
    * - 6
      - vdd ramps with en already high. No rising edge of en arrives and the
@@ -75,10 +77,10 @@ testbench, row or run that covers it.
      - en is level-sensitive and must stay low while vdd ramps. Reset is
        asserted at once and released through two flip-flops on clk_ref, and
        en low at any time resets.
-     - The reset test in Icarus (logic_reset) is not built yet and is listed
-       as open. A scratch testbench of the controller covered it but is not
-       part of the project. A run that drops en during calibration
-       is a make target that comes later.
+     - logic_reset row (sar_reset, Icarus): no unknown output from power-up
+       with en unknown, through reset, a run and en dropped during
+       calibration. A run that drops en during calibration on transistors is
+       a make target that comes later.
    * - 7
      - Fast corner. A 100 mVpp calibration square compresses OTA2's gm, so
        the small-signal f0 ends 2 to 2.8 % high (7 to 10 % at the cold

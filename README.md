@@ -44,9 +44,10 @@ calibration.
 ## 2 Results
 
 Every figure below comes from the schematic netlists (leaf cells from xschem,
-core and top in SPICE, the controller in Icarus through d_cosim) simulated by
-`signoff sim signoff/biquad.toml BENCH --corner CORNER`, which is the run
-named in each row. No figure comes from an extracted layout or from the
+core and top in SPICE, the controller in Icarus through d_cosim) in the run
+of `signoff run signoff/biquad.toml` that CI makes. Each row names its
+testbench, which `signoff sim signoff/biquad.toml BENCH --corner CORNER`
+runs alone. No figure comes from an extracted layout or from the
 model, neither of which exists yet. The corners are tt (tt, 1.80 V, 27 C),
 slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R
 and C).
@@ -62,15 +63,16 @@ figure at each corner. The calibrated codes were 18 (tt), 52 (slow) and 2
 | q_cal, band-pass Q | 3.4 to 4.6 | 3.95 | 4.02 | 4.18 | yes | calibrate |
 | lp_offset, low-pass offset sigma, 30 samples | at most 0.5 uA | 0.19 uA | | | yes | offset --samples 30 |
 | f0_mismatch, worst f0 error, 10 samples | at most 4 % | 0.82 % | | | yes | calibrate --samples 10 |
-| thd_bp, band-pass THD at 100 mVpp | at most 2 % | 0.05 % | 0.33 % | 0.22 % | yes | thd |
+| thd_bp, band-pass THD at 100 mVpp | at most 2 % | 0.07 % | 0.33 % | 0.22 % | yes | thd |
 | power, calibrated | at most 0.7 mW | 0.53 mW | | | yes | calibrate |
 | function, locked after calibration | 1 | 1 | 1 | 1 | yes | calibrate |
 | function_notch, band-reject depth, code 18 | at least 20 dB | 32.5 dB | (27.8 dB) | (34.0 dB) | yes, held at tt | notch |
 | stability, worst phase margin | at least 45 deg | 52.5 deg | 69.0 deg | 53.8 deg | yes | stability |
-| startup, settling after en | at most 3 us | 1.71 us | 2.65 us | 1.72 us | yes | startup |
+| startup, settling after en | at most 3 us | 1.76 us | 2.65 us | 1.72 us | yes | startup |
 | model_f0, model against extracted core | at most 3 % | | | | not built | model |
 | notch_depth, stretch, model under mismatch | at least 40 dB | | | | not built | model_notch |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | 0 failures, 0 unknowns, no negative slack, 0 violations | | | | not built | sar_bench, sar_reset, sar_flow |
+| logic_reset, unknown outputs after reset | 0 | 0 (100 checks, Icarus, no corners) | | | yes | sar_reset |
+| logic_bench, logic_setup, logic_hold, logic_route | 0 failures, no negative slack, 0 violations | | | | not built | sar_bench, sar_flow |
 
 Under mismatch at tt (10 samples) the calibrated Q spread from 3.75 to 4.64.
 The Q row holds at the three corners without mismatch, and no row judges Q
