@@ -173,3 +173,45 @@ the design. Figures are from schematic runs at the named corner.
    Every result of meas in a deck is printed as name = value, so it is read
    as a figure of the testbench. Names of intermediate measures are kept apart
    from the names of figures that rows judge.
+
+3 Open points
+-------------
+
+These points were seen in block runs at the schematic level and are not
+covered by a row yet. They stay open for the next design pass.
+
+3.1 Q under mismatch
+   In the calibrate run with 10 mismatch samples at tt, Q after calibration
+   spread from 3.75 to 4.64. The lead of the 800 Ohm resistor at C2 sits on a
+   sharp optimum, so the loop's net delay, and with it Q and the notch, moves
+   with mismatch.
+
+3.2 Loop delay against its budget
+   The raw excess delay of the two-integrator loop is 6.2 to 7.2 ns against
+   the 3 ns budget. The lead at C2 cancels it at the corners, but not its
+   spread.
+
+3.3 Cascode headroom at the fast corner
+   With vag raised by 60 mV at ff, 1.98 V, 105 C, the Z-side PMOS cascode of
+   DVCCTA2 keeps 24 mV beyond saturation. The headroom rule is met at the slow
+   corner, where it is set.
+
+3.4 vag buffer
+   The buffer needs 120 pF of MIM decoupling (about 60,000 um2) to stay under
+   300 Ohm up to 10 MHz at 25 uA. Its offset under mismatch is 3.8 mV sigma
+   (10 samples), and at the fast corner the disabled output leaks about
+   2.9 uA, which holds vag near 60 mV while en is low.
+
+3.5 DAC supply current
+   I_B2 flows twice in the DAC, once in its PMOS diode and once as ib2, so the
+   DAC's own overhead is about I_B2 (42 uA at code 31) against 20 uA planned
+   for the DAC and the bias together. Supply power still meets its row.
+
+3.6 Latch at the fast corner
+   The latch resolves 0.2 mV at ff, 1.98 V, 105 C, and decisions of 0.1 mV
+   fail there.
+
+3.7 Schematic sources
+   The first drafts of the leaf schematics were written out by scratch
+   scripts in the labels-only style. The schematics are the sources now and
+   are edited directly, and the scripts are not part of the project.
