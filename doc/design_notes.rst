@@ -9,7 +9,11 @@ Design notes
 ----------
 
 Each note gives a failure met while designing, its cause and the fix now in
-the design. Figures are from schematic runs at the named corner.
+the design. Every figure comes from the schematic netlists at the named
+corner. Notes 1.14 and 1.20 come from the calibrate testbench of
+signoff/biquad.toml. The other figures come from block testbenches used while
+the blocks were designed, which are not part of the project and are not run
+by CI.
 
 1.1 PMOS threshold
    The normal-VT PMOS (pfet_01v8) needs 1.1 to 1.4 V of gate drive at
@@ -177,8 +181,9 @@ the design. Figures are from schematic runs at the named corner.
 3 Open points
 -------------
 
-These points were seen in block runs at the schematic level and are not
-covered by a row yet. They stay open for the next design pass.
+These points were seen at the schematic level and are not covered by a row
+yet. Point 3.1 comes from the calibrate testbench with 10 mismatch samples,
+the others from the block testbenches named in section 1. They stay open for the next design pass.
 
 3.1 Q under mismatch
    In the calibrate run with 10 mismatch samples at tt, Q after calibration
