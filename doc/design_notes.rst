@@ -178,6 +178,21 @@ by CI.
    as a figure of the testbench. Names of intermediate measures are kept apart
    from the names of figures that rows judge.
 
+2.7 Post-step arguments
+   The sign-off tool runs a post step through a shell, so a vector name such
+   as i(vam_bp) on its command line was read as shell syntax and the step
+   failed. Vector names in post commands are quoted.
+
+2.8 Argument order of the THD figure
+   measure.tcl passed the start time where thd.tcl expects the frequency, so
+   the window fell outside the record. Test measure-1.3 caught it, and the
+   arguments are passed in the procedure's order.
+
+2.9 A pending row under a stretch row
+   A stretch row gates nothing, so a pending row under it has nothing failing
+   beneath it, and the sign-off tool fails such a row. The open model bench
+   of the notch stretch row stands under a key of the project's own.
+
 3 Open points
 -------------
 
