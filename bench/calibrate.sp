@@ -16,9 +16,9 @@ tran 2n 40u
 * Calibration time from enable
 let done_share = v(done) / v(vdd)
 meas tran t_done when done_share=0.5 rise=1
-let cal_time_us = (t_done - 0.5005e-6) * 1e6
+let cal_time_us = (t_done - 0.7605e-6) * 1e6
 
-* Final code and lock
+* Final code and done level, for the lock figure of the post step
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
@@ -28,14 +28,15 @@ foreach bit 0 1 2 3 4 5
   let weight = 2 * weight
 end
 meas tran done_level find done_share at=33u
-let locked = (done_level gt 0.5) * (code gt 0) * (code lt 63)
+echo "code $&code" > calibration.txt
+echo "done $&done_level" >> calibration.txt
 
 * Supply power after calibration, before the step
 meas tran supply_current avg i(vdd) from=31u to=33u
 meas tran supply_voltage avg v(vdd) from=31u to=33u
 let power_mw = -supply_current * supply_voltage * 1e3
 
-print cal_time_us code locked power_mw
+print cal_time_us code power_mw
 
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,5 @@
 * ==============================================================================
-* whole_ip.spice  Whole IP with its controller, enabled at 0.5 us
+* whole_ip.spice  Whole IP with its controller, enabled at 0.76 us
 * ==============================================================================
 .include $ROOT/bench/biquad_sar_cosim.spice
 .include $ROOT/netlist/biquad_core.spice
@@ -8,7 +8,9 @@
 * ------------------------------------------------------------------------------
 * Host pins
 * ------------------------------------------------------------------------------
-ven    en_drive  0  pwl(0 0 0.5u 0 0.501u {vdd})
+* en rises 10 ns after a rising edge of clk_ref, the slowest phase for the
+* synchroniser, so the calibration time is the worst case.
+ven    en_drive  0  pwl(0 0 0.76u 0 0.761u {vdd})
 ren    en_drive  en 100
 vclk   clk_drive 0  pulse(0 {vdd} 0.25u 1n 1n 249n 500n)
 rclk   clk_drive clk_ref 100

@@ -26,11 +26,13 @@ xc1     a    vag       sky130_fd_pr__cap_mim_m3_1      W=63.1 L=63.1 MF=1  $ 8.0
 xc2     b    lead      sky130_fd_pr__cap_mim_m3_1      W=63.1 L=63.1 MF=1  $ 8.0 pF, 4000 um2
 
 * Lead for the loop's excess delay
-* C2 returns to vag through 800 Ohm, a 6.4 ns lead that cancels the delay of X2
-* and OTA2 at tt. That delay would otherwise raise Q by a quarter and fill the
-* notch. A capacitor on x2 cannot do this, because the X2 loop must then be
-* slowed by as much as the capacitor leads to keep 45 deg of margin.
-xrz     lead vag  vss  sky130_fd_pr__res_high_po_5p73  L=12.84   $ 800 Ohm, tuned for the deepest notch at tt
+* C2 returns to vag through 340 Ohm, a 2.7 ns lead equal to the delay of X2 and
+* OTA2 at tt, which would otherwise raise Q and fill the notch. The lead is
+* made of two 680 Ohm segments in parallel, because a single 5.73 um segment
+* shorter than about 11 um gave a false loop-gain bump near 300 MHz in the vag
+* buffer's stability run at the fast corner.
+xrz1    lead vag  vss  sky130_fd_pr__res_high_po_5p73  L=10.92   $ 680 Ohm
+xrz2    lead vag  vss  sky130_fd_pr__res_high_po_5p73  L=10.92   $ 680 Ohm
 
 * ------------------------------------------------------------------------------
 * Integrator hold

@@ -4,6 +4,7 @@
 # ==============================================================================
 # Usage, from a testbench's post step (tables are read from $SIGNOFF_DIR):
 #   measure.tcl ringdown TABLE VECTOR START TARGET_HZ
+#   measure.tcl calibration TABLE VECTOR START TARGET_HZ STATE BASE_UNITS
 #   measure.tcl thd      TABLE VECTOR START FREQUENCY_HZ PERIODS
 #   measure.tcl settle   TABLE START VECTOR:TOLERANCE ...
 
@@ -30,6 +31,32 @@ proc number {text what} {
     return $text
 }
 
+# Final state of the calibration as the deck wrote it: code and done level
+proc read_state {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set state {}
+    foreach line [split [string trim $text] \n] {
+        if {[llength $line] != 2} {
+            error "measure: state line '$line' is not NAME VALUE"
+        }
+        lassign $line name value
+        dict set state $name [number $value $name]
+    }
+    foreach name {code done} {
+        if {![dict exists $state $name]} {
+            error "measure: state has no $name"
+        }
+    }
+    set code [dict get $state code]
+    if {$code != round($code) || $code < 0 || $code > 63} {
+        error "measure: code '$code' is not a 6-bit code"
+    }
+    dict set state code [expr {int(round($code))}]
+    return $state
+}
+
 proc main {arguments} {
     set command [lindex $arguments 0]
     switch -- $command {
@@ -47,6 +74,32 @@ proc main {arguments} {
             figure f0_mhz [expr {$f0 / 1e6}]
             figure f0_error_pct [expr {100.0 * abs($f0 - $target) / $target}]
             figure q [dict get $result q]
+        }
+        calibration {
+            if {[llength $arguments] != 7} {
+                error "usage: measure.tcl calibration TABLE VECTOR START TARGET_HZ STATE BASE_UNITS"
+            }
+            lassign $arguments - path vector start target state base
+            set start [number $start "start time"]
+            set target [number $target "target frequency"]
+            set base [number $base "base leg"]
+            set ending [read_state [table_path $state]]
+            set table [waveform::read [table_path $path]]
+            set result [ringdown::measure [waveform::column $table [lindex [dict get $table names] 0]] \
+                [waveform::column $table $vector] $start]
+            set f0 [dict get $result f0]
+            set error_pct [expr {100.0 * abs($f0 - $target) / $target}]
+            figure f0_mhz [expr {$f0 / 1e6}]
+            figure f0_error_pct $error_pct
+            figure q [dict get $result q]
+
+            # One code step moves f0 by at most half the step in I_B2
+            set code [dict get $ending code]
+            set step_pct [expr {50.0 / ($base + $code)}]
+            set locked [expr {[dict get $ending done] > 0.5 && $code >= 1 && $code <= 62
+                && $error_pct <= 2.0 * $step_pct}]
+            figure step_pct $step_pct
+            figure locked $locked
         }
         thd {
             if {[llength $arguments] != 6} {
@@ -80,7 +133,7 @@ proc main {arguments} {
             figure settle_us [expr {$time * 1e6}]
         }
         default {
-            error "usage: measure.tcl ringdown|thd|settle ..."
+            error "usage: measure.tcl ringdown|calibration|thd|settle ..."
         }
     }
 }

@@ -54,6 +54,32 @@ test measure-1.4 {settling time is the slower signal's} -body {
     expr {abs([dict get [figures $output] settle_us] - 0.5 * log(1000.0)) < 0.01}
 } -result 1
 
+test measure-1.5 {locked: done, code inside the range, f0 within two steps} -setup {
+    synthetic::write_lines [file join $scratch state.txt] {{code 16} {done 1}}
+} -body {
+    lassign [run calibration ring.txt v(out_bp) 3e-6 2e6 state.txt 19] code output
+    set figures [figures $output]
+    list $code [format %.3f [dict get $figures step_pct]] [dict get $figures locked] \
+        [format %.2f [dict get $figures f0_error_pct]]
+} -result {0 1.429 1 2.50}
+
+test measure-1.6 {f0 beyond two steps is not locked} -setup {
+    synthetic::write_lines [file join $scratch state.txt] {{code 16} {done 1}}
+} -body {
+    lassign [run calibration ring.txt v(out_bp) 3e-6 1.9e6 state.txt 19] code output
+    list $code [dict get [figures $output] locked]
+} -result {0 0}
+
+test measure-1.7 {the ends of the code range and a low done are not locked} -body {
+    set result {}
+    foreach state {{{code 0} {done 1}} {{code 63} {done 1}} {{code 16} {done 0.2}} {{code 1} {done 1}}} {
+        synthetic::write_lines [file join $::scratch state.txt] $state
+        lassign [run calibration ring.txt v(out_bp) 3e-6 2e6 state.txt 19] code output
+        lappend result [dict get [figures $output] locked]
+    }
+    set result
+} -result {0 0 0 1}
+
 test measure-2.1 {a missing table fails and prints no figure} -body {
     lassign [run ringdown no_such_table.txt v(out_bp) 3e-6 2e6] code output
     list $code [dict size [figures $output]]
@@ -75,6 +101,23 @@ test measure-2.4 {a wrong argument count fails} -body {
 
 test measure-2.5 {a tolerance that is not a number fails} -body {
     lindex [run settle steps.txt 1e-6 v(vag):tight] 0
+} -result 1
+
+test measure-2.6 {a state without its code fails and prints no figure} -setup {
+    synthetic::write_lines [file join $scratch state.txt] {{done 1}}
+} -body {
+    lassign [run calibration ring.txt v(out_bp) 3e-6 2e6 state.txt 19] code output
+    list $code [dict size [figures $output]]
+} -result {1 0}
+
+test measure-2.7 {a code that is no 6-bit code fails} -setup {
+    synthetic::write_lines [file join $scratch state.txt] {{code 16.5} {done 1}}
+} -body {
+    lindex [run calibration ring.txt v(out_bp) 3e-6 2e6 state.txt 19] 0
+} -result 1
+
+test measure-2.8 {a garbled state line fails} -body {
+    lindex [run calibration ring.txt v(out_bp) 3e-6 2e6 [file join $::cases garbled_state.txt] 19] 0
 } -result 1
 
 cleanupTests

@@ -94,3 +94,14 @@ proc synthetic::write_table {path names columns} {
     close $channel
     return $path
 }
+
+# ------------------------------------------------------------------------------
+# Write plain lines, as a deck's echo does
+# ------------------------------------------------------------------------------
+proc synthetic::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
