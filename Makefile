@@ -5,11 +5,14 @@ SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 TCLSH     ?= tclsh
+JOBS      ?= 6
+BENCHES   ?=
+CORNERS   ?=
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist rtl sar-reset test calibrate clean
+.PHONY: all netlist rtl sar-reset test calibrate crossings clean
 
 all: netlist rtl
 
@@ -50,6 +53,17 @@ test: all
 # Main job: calibration at the typical corner, with f0, Q and the final code
 calibrate: all
 	signoff sim signoff/biquad.toml calibrate --corner tt
+
+# ------------------------------------------------------------------------------
+# Crossings of the specified range, outside CI
+# ------------------------------------------------------------------------------
+# The full set is 80 single-threaded runs, about three CPU-hours in all, and
+# JOBS of them run at once. BENCHES and CORNERS (comma lists) rerun a subset,
+# after which doc/crossings.rst is written again from every log in
+# build/crossings.
+crossings: all
+	$(TCLSH) scripts/crossings.tcl -jobs $(JOBS) \
+	  $(if $(BENCHES),-benches $(BENCHES)) $(if $(CORNERS),-corners $(CORNERS))
 
 clean:
 	rm -rf build

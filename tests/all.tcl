@@ -54,6 +54,9 @@ foreach name $names {
 if {$failures != [llength $names]} {
     lappend unlisted "(failures not matched to names)"
 }
+foreach {- file} [regexp -all -inline -line {^Test file error: (.*)$} $text] {
+    lappend unlisted "(test file error: $file)"
+}
 
 puts "tcltest: $passed passed, $failures failed"
 if {[llength $unlisted] > 0 || $total == 0} {

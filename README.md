@@ -104,9 +104,10 @@ The project is laid out as follows.
 | netlist/ | biquad_core and biquad_top in SPICE |
 | rtl/ | biquad_sar, the calibration controller |
 | bench/ | ngspice testbenches and the d_cosim wrapper of the controller |
-| scripts/ | Tcl measurements (ring-down f0 and Q, THD, settling time) |
+| scripts/ | Tcl measurements (ring-down f0 and Q, THD, settling time) and the crossing runs |
 | tests/ | tcltest cases of the measurements; tests/cases holds inputs written for them |
 | signoff/ | sign-off configuration, the specification's locked limits and the pending list |
+| crossings/ | configuration of the crossing runs, kept out of CI |
 | doc/ | design review table and design notes |
 
 ## 5 Use
@@ -125,3 +126,10 @@ Debian's packages and prints signoff/pending. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending, which lists every row and
 part of the specification that is not met or not built yet, with its reason.
+
+The crossings of the specified range are run outside CI, because they take
+about three CPU-hours. `make crossings` runs the calibrate, thd, stability,
+startup and tuning testbenches at all 16 combinations of process (ss, ff),
+supply, temperature and passives, JOBS (6) simulations at a time, and writes
+the generated table doc/crossings.rst. BENCHES and CORNERS, as comma lists,
+rerun a subset.
