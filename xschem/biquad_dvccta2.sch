@@ -582,8 +582,7 @@ T {5 uA in, pin near 0.65 V, W/L
 T {2.5 uA, one unit of the diode} 810 574.8 0 0 0.2 0.2 {}
 T {2.5 uA for the PMOS cascode
 level} 2190 569.6 0 0 0.2 0.2 {}
-T {80 k, 0.2 V at 2.5 uA like
-every PMOS unit} 810 69.6 0 0 0.2 0.2 {}
+T {80 k, 0.2 V at 2.5 uA} 810 74.8 0 0 0.2 0.2 {}
 T {PMOS unit, W/L 8 for 0.1 V
 vdsat at ss} 810 169.6 0 0 0.2 0.2 {}
 T {0.2 V, matches RB1} 1270 74.8 0 0 0.2 0.2 {}
@@ -599,9 +598,11 @@ cascode level} 1730 169.6 0 0 0.2 0.2 {}
 T {W/L 8 at 2.5 uA, the density
 of every cascode} 1730 469.6 0 0 0.2 0.2 {}
 T {0.6 V at tt, 0.5 V at ss -40 C} 1730 574.8 0 0 0.2 0.2 {}
-T {0.6 V at tt, 0.4 V at ss -40 C} 2190 74.8 0 0 0.2 0.2 {}
-T {W/L 8 at 2.5 uA, the density
-of every cascode} 2190 169.6 0 0 0.2 0.2 {}
+T {0.4 V at tt, keeps the PMOS
+cascode bias high for headroom
+at 1.62 V} 2190 64.4 0 0 0.2 0.2 {}
+T {PMOS cascode bias diode, W/L 8
+at 2.5 uA} 2190 169.6 0 0 0.2 0.2 {}
 T {tail, W/L 4 for 0.1 V vdsat} 2880 574.8 0 0 0.2 0.2 {}
 T {tail, matched to the Y tail} 3800 574.8 0 0 0.2 0.2 {}
 T {lvt in weak inversion, source
@@ -618,22 +619,24 @@ T {load degeneration, 0.2 V} 4030 74.8 0 0 0.2 0.2 {}
 T {load, matched to the diode} 4030 174.8 0 0 0.2 0.2 {}
 T {sets 55 deg margin on the X
 loop} 4490 269.6 0 0 0.2 0.2 {}
-T {0.2 V drop sets the X-to-Z
-match} 350 1169.6 0 0 0.2 0.2 {}
+T {0.1 V drop at tt, short for
+headroom at hot_lowv} 350 1169.6 0 0 0.2 0.2 {}
 T {x source, WL for a 1 % match
 to x} 350 1269.6 0 0 0.2 0.2 {}
-T {cascode, short for little load
-on x} 350 1369.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat,
+saturated at hot_lowv to code
+63} 350 1364.4 0 0 0.2 0.2 {}
 T {cascode, short for little load
 on x} 350 1469.6 0 0 0.2 0.2 {}
 T {x sink, WL for a 1 % match} 350 1574.8 0 0 0.2 0.2 {}
 T {0.2 V drop, matched} 350 1674.8 0 0 0.2 0.2 {}
-T {0.2 V drop sets the X-to-Z
-match} 810 1169.6 0 0 0.2 0.2 {}
+T {0.1 V drop at tt, short for
+headroom at hot_lowv} 810 1169.6 0 0 0.2 0.2 {}
 T {z source, WL for a 1 % match
 to x} 810 1269.6 0 0 0.2 0.2 {}
-T {cascode, short for little load
-on x} 810 1369.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat,
+saturated at hot_lowv to code
+63} 810 1364.4 0 0 0.2 0.2 {}
 T {cascode, short for little load
 on x} 810 1469.6 0 0 0.2 0.2 {}
 T {z sink, WL for a 1 % match} 810 1574.8 0 0 0.2 0.2 {}
@@ -646,44 +649,53 @@ low IC widens the DAC span} 2650 1569.6 0 0 0.2 0.2 {}
 T {pair, matched to MO4} 3110 1574.8 0 0 0.2 0.2 {}
 T {ibias share, so every standing
 current follows the code} 1730 1669.6 0 0 0.2 0.2 {}
-T {0.15 V at tt, 0.23 V at the
-top code} 1730 1169.6 0 0 0.2 0.2 {}
+T {0.08 V at tt, about twice that
+at hot_lowv top code} 1730 1169.6 0 0 0.2 0.2 {}
 T {PMOS reference, low density
 for headroom} 1730 1269.6 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 2190 1174.8 0 0 0.2 0.2 {}
-T {fb x tail, holds the pair
-drain near vdd - 0.5 V} 2190 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 2190 1374.8 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 3570 1174.8 0 0 0.2 0.2 {}
-T {fb x tail, holds the pair
-drain near vdd - 0.5 V} 3570 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 3570 1374.8 0 0 0.2 0.2 {}
-T {turns the z half around, no
-match needed} 2190 1669.6 0 0 0.2 0.2 {}
-T {z half into the fold, L for
-output resistance} 3570 1669.6 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 4030 1174.8 0 0 0.2 0.2 {}
-T {standing current of the fold} 4030 1274.8 0 0 0.2 0.2 {}
-T {cascode at the common density} 4030 1374.8 0 0 0.2 0.2 {}
-T {fold diode, small gate for a
-fast pole} 4030 1569.6 0 0 0.2 0.2 {}
-T {0.15 V sets the copy match} 4030 1674.8 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 4490 1174.8 0 0 0.2 0.2 {}
-T {standing current of o, large
-for matching} 4490 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 4490 1374.8 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 2190 1174.8 0 0 0.2 0.2 {}
+T {fb x tail at 0.85 ibias, 0.35
+left in the fold branch for a
+fast pole} 2190 1264.4 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 2190 1369.6 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 3570 1174.8 0 0 0.2 0.2 {}
+T {fb x tail at 0.85 ibias, 0.35
+left in the fold branch for a
+fast pole} 3570 1264.4 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 3570 1369.6 0 0 0.2 0.2 {}
+T {small fast mirror, turns the z
+half around} 2190 1669.6 0 0 0.2 0.2 {}
+T {z half into the fold, small
+fast mirror} 3570 1669.6 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 4030 1174.8 0 0 0.2 0.2 {}
+T {fix branch, 0.3 ibias standing} 4030 1274.8 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 4030 1369.6 0 0 0.2 0.2 {}
+T {short fold diode, mirror pole
+near 300 MHz for a short loop
+delay} 4030 1564.4 0 0 0.2 0.2 {}
+T {light degeneration, keeps the
+mirror pole high} 4030 1669.6 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 4490 1174.8 0 0 0.2 0.2 {}
+T {standing current of o, 0.3
+ibias} 4490 1269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 4490 1369.6 0 0 0.2 0.2 {}
 T {cascode, keeps the node loss
 low} 4490 1469.6 0 0 0.2 0.2 {}
 T {fold copy to o, ratio 1} 4490 1574.8 0 0 0.2 0.2 {}
-T {0.15 V, matched to RO13} 4490 1674.8 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 4950 1174.8 0 0 0.2 0.2 {}
-T {standing current of oc, large
-for matching} 4950 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 4950 1374.8 0 0 0.2 0.2 {}
+T {matched to RO13} 4490 1674.8 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 4950 1174.8 0 0 0.2 0.2 {}
+T {standing current of oc, 0.3
+ibias} 4950 1269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 4950 1369.6 0 0 0.2 0.2 {}
 T {cascode, keeps the node loss
 low} 4950 1469.6 0 0 0.2 0.2 {}
 T {fold copy to oc, ratio 1} 4950 1574.8 0 0 0.2 0.2 {}
-T {0.15 V, matched to RO13} 4950 1674.8 0 0 0.2 0.2 {}
+T {matched to RO13} 4950 1674.8 0 0 0.2 0.2 {}
 T {Bias generator} 100 -90 0 0 0.4 0.4 {}
 T {DVCC input stage} 2400 -90 0 0 0.4 0.4 {}
 T {X and Z outputs} 100 1010 0 0 0.4 0.4 {}
