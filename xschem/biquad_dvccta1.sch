@@ -673,8 +673,7 @@ T {5 uA in, pin near 0.65 V, W/L
 T {2.5 uA, one unit of the diode} 810 574.8 0 0 0.2 0.2 {}
 T {2.5 uA for the PMOS cascode
 level} 2190 569.6 0 0 0.2 0.2 {}
-T {80 k, 0.2 V at 2.5 uA like
-every PMOS unit} 810 69.6 0 0 0.2 0.2 {}
+T {80 k, 0.2 V at 2.5 uA} 810 74.8 0 0 0.2 0.2 {}
 T {PMOS unit, W/L 8 for 0.1 V
 vdsat at ss} 810 169.6 0 0 0.2 0.2 {}
 T {0.2 V, matches RB1} 1270 74.8 0 0 0.2 0.2 {}
@@ -690,9 +689,11 @@ cascode level} 1730 169.6 0 0 0.2 0.2 {}
 T {W/L 8 at 2.5 uA, the density
 of every cascode} 1730 469.6 0 0 0.2 0.2 {}
 T {0.6 V at tt, 0.5 V at ss -40 C} 1730 574.8 0 0 0.2 0.2 {}
-T {0.6 V at tt, 0.4 V at ss -40 C} 2190 74.8 0 0 0.2 0.2 {}
-T {W/L 8 at 2.5 uA, the density
-of every cascode} 2190 169.6 0 0 0.2 0.2 {}
+T {0.4 V at tt, keeps the PMOS
+cascode bias high for headroom
+at 1.62 V} 2190 64.4 0 0 0.2 0.2 {}
+T {PMOS cascode bias diode, W/L 8
+at 2.5 uA} 2190 169.6 0 0 0.2 0.2 {}
 T {tail, W/L 4 for 0.1 V vdsat} 2880 574.8 0 0 0.2 0.2 {}
 T {tail, matched to the Y tail} 3800 574.8 0 0 0.2 0.2 {}
 T {lvt in weak inversion, source
@@ -707,32 +708,35 @@ stage, small gate for a fast
 pole} 3110 164.4 0 0 0.2 0.2 {}
 T {load degeneration, 0.2 V} 4030 74.8 0 0 0.2 0.2 {}
 T {load, matched to the diode} 4030 174.8 0 0 0.2 0.2 {}
-T {0.2 V drop sets the X-to-Z
-match} 4490 69.6 0 0 0.2 0.2 {}
+T {0.1 V drop at tt, short for
+headroom at hot_lowv} 4490 69.6 0 0 0.2 0.2 {}
 T {x source, WL for a 1 % match
 to x} 4490 169.6 0 0 0.2 0.2 {}
-T {cascode, short for little load
-on x} 4490 269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat,
+saturated at hot_lowv to code
+63} 4490 264.4 0 0 0.2 0.2 {}
 T {cascode, short for little load
 on x} 4490 369.6 0 0 0.2 0.2 {}
 T {x sink, WL for a 1 % match} 4490 474.8 0 0 0.2 0.2 {}
 T {0.2 V drop, matched} 4490 574.8 0 0 0.2 0.2 {}
-T {0.2 V drop sets the X-to-Z
-match} 4950 69.6 0 0 0.2 0.2 {}
+T {0.1 V drop at tt, short for
+headroom at hot_lowv} 4950 69.6 0 0 0.2 0.2 {}
 T {z source, WL for a 1 % match
 to x} 4950 169.6 0 0 0.2 0.2 {}
-T {cascode, short for little load
-on x} 4950 269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat,
+saturated at hot_lowv to code
+63} 4950 264.4 0 0 0.2 0.2 {}
 T {cascode, short for little load
 on x} 4950 369.6 0 0 0.2 0.2 {}
 T {z sink, WL for a 1 % match} 4950 474.8 0 0 0.2 0.2 {}
 T {0.2 V drop, matched} 4950 574.8 0 0 0.2 0.2 {}
-T {0.2 V drop sets the X-to-Z
-match} 5410 69.6 0 0 0.2 0.2 {}
+T {0.1 V drop at tt, short for
+headroom at hot_lowv} 5410 69.6 0 0 0.2 0.2 {}
 T {zc source, WL for a 1 % match
 to x} 5410 169.6 0 0 0.2 0.2 {}
-T {cascode, short for little load
-on x} 5410 269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat,
+saturated at hot_lowv to code
+63} 5410 264.4 0 0 0.2 0.2 {}
 T {cascode, short for little load
 on x} 5410 369.6 0 0 0.2 0.2 {}
 T {zc sink, WL for a 1 % match} 5410 474.8 0 0 0.2 0.2 {}
@@ -741,53 +745,62 @@ T {ibias diode, W/L sets tail
 vdsat under 0.1 V} 350 1669.6 0 0 0.2 0.2 {}
 T {half tail, one per source} 1730 1674.8 0 0 0.2 0.2 {}
 T {half tail, one per source} 2650 1674.8 0 0 0.2 0.2 {}
-T {W/L for 2 MHz near code 20,
-low IC widens the DAC span} 1730 1569.6 0 0 0.2 0.2 {}
+T {OTA1 pair, W/L 23 raises g1 Rs
+at low current and holds Q at
+cold_rclow} 1730 1564.4 0 0 0.2 0.2 {}
 T {pair, matched to MO4} 2650 1574.8 0 0 0.2 0.2 {}
 T {ibias share, so every standing
 current follows the code} 810 1669.6 0 0 0.2 0.2 {}
-T {0.15 V at tt, 0.23 V at the
-top code} 810 1169.6 0 0 0.2 0.2 {}
+T {0.08 V at tt, about twice that
+at hot_lowv top code} 810 1169.6 0 0 0.2 0.2 {}
 T {PMOS reference, low density
 for headroom} 810 1269.6 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 1270 1174.8 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 1270 1174.8 0 0 0.2 0.2 {}
 T {fb x tail, holds the pair
 drain near vdd - 0.5 V} 1270 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 1270 1374.8 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 3110 1174.8 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 1270 1369.6 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 3110 1174.8 0 0 0.2 0.2 {}
 T {fb x tail, holds the pair
 drain near vdd - 0.5 V} 3110 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 3110 1374.8 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 3110 1369.6 0 0 0.2 0.2 {}
 T {turns the z half around, no
 match needed} 1270 1669.6 0 0 0.2 0.2 {}
 T {z half into the fold, L for
 output resistance} 3110 1669.6 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 3570 1174.8 0 0 0.2 0.2 {}
-T {standing current of the fold} 3570 1274.8 0 0 0.2 0.2 {}
-T {cascode at the common density} 3570 1374.8 0 0 0.2 0.2 {}
-T {fold diode, small gate for a
-fast pole} 3570 1569.6 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 3570 1174.8 0 0 0.2 0.2 {}
+T {1.0 ibias standing, small
+signal share keeps the fold
+pole fast for THD} 3570 1264.4 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 3570 1369.6 0 0 0.2 0.2 {}
+T {fold diode, small and short
+for a fast pole (THD)} 3570 1569.6 0 0 0.2 0.2 {}
 T {0.15 V sets the copy match} 3570 1674.8 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 4030 1174.8 0 0 0.2 0.2 {}
-T {standing current of o, large
-for matching} 4030 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 4030 1374.8 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 4030 1174.8 0 0 0.2 0.2 {}
+T {standing current of o, 1.0
+ibias} 4030 1269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 4030 1369.6 0 0 0.2 0.2 {}
 T {cascode, keeps the node loss
 low} 4030 1469.6 0 0 0.2 0.2 {}
 T {fold copy to o, ratio 1} 4030 1574.8 0 0 0.2 0.2 {}
 T {0.15 V, matched to RO13} 4030 1674.8 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 4490 1174.8 0 0 0.2 0.2 {}
-T {standing current of oc, large
-for matching} 4490 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 4490 1374.8 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 4490 1174.8 0 0 0.2 0.2 {}
+T {standing current of oc, 1.0
+ibias} 4490 1269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 4490 1369.6 0 0 0.2 0.2 {}
 T {cascode, keeps the node loss
 low} 4490 1469.6 0 0 0.2 0.2 {}
 T {fold copy to oc, ratio 1} 4490 1574.8 0 0 0.2 0.2 {}
 T {0.15 V, matched to RO13} 4490 1674.8 0 0 0.2 0.2 {}
-T {degeneration, 0.15 V at tt} 4950 1174.8 0 0 0.2 0.2 {}
-T {standing current of ocal,
-large for matching} 4950 1269.6 0 0 0.2 0.2 {}
-T {cascode at the common density} 4950 1374.8 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 4950 1174.8 0 0 0.2 0.2 {}
+T {standing current of ocal, 4.0
+ibias} 4950 1269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 4950 1369.6 0 0 0.2 0.2 {}
 T {cascode, keeps the node loss
 low} 4950 1469.6 0 0 0.2 0.2 {}
 T {fold copy to ocal, ratio 4} 4950 1574.8 0 0 0.2 0.2 {}
