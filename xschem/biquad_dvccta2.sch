@@ -76,19 +76,19 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 3880 1180 0 0 {name=ROFX L=14.374 model=re
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1280 0 0 {name=MOFX L=2 W=69.12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1380 0 0 {name=MOFXC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3860 1580 0 0 {name=MO13 L=0.25 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 3880 1680 0 0 {name=RO13 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3880 1680 0 0 {name=RO13 L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4340 1180 0 0 {name=ROOP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1280 0 0 {name=MOOP L=2 W=69.12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1380 0 0 {name=MOOPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 1480 0 0 {name=MOOC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 1580 0 0 {name=MOON L=0.25 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4340 1680 0 0 {name=ROON L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4340 1680 0 0 {name=ROON L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1180 0 0 {name=ROOCP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1280 0 0 {name=MOOCP L=2 W=69.12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1380 0 0 {name=MOOCPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4780 1480 0 0 {name=MOOCC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4780 1580 0 0 {name=MOOCN L=0.25 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1680 0 0 {name=ROOCN L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1680 0 0 {name=ROOCN L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 660 130 0 1 {name=l1 sig_type=std_logic lab=pbias_src}
 C {lab_pin.sym} 660 260 0 1 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 600 580 0 0 {name=l3 sig_type=std_logic lab=bias}
@@ -617,8 +617,8 @@ stage, small gate for a fast
 pole} 3110 164.4 0 0 0.2 0.2 {}
 T {load degeneration, 0.2 V} 4030 74.8 0 0 0.2 0.2 {}
 T {load, matched to the diode} 4030 174.8 0 0 0.2 0.2 {}
-T {sets 55 deg margin on the X
-loop} 4490 269.6 0 0 0.2 0.2 {}
+T {sets 52 deg margin on the X
+loop at tt} 4490 269.6 0 0 0.2 0.2 {}
 T {0.1 V drop at tt, short for
 headroom at hot_lowv} 350 1169.6 0 0 0.2 0.2 {}
 T {x source, WL for a 1 % match
@@ -676,8 +676,8 @@ hot_lowv} 4030 1369.6 0 0 0.2 0.2 {}
 T {short fold diode, mirror pole
 near 300 MHz for a short loop
 delay} 4030 1564.4 0 0 0.2 0.2 {}
-T {light degeneration, keeps the
-mirror pole high} 4030 1669.6 0 0 0.2 0.2 {}
+T {degeneration for the lp copy's
+match, mirror pole still high} 4030 1669.6 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 4490 1174.8 0 0 0.2 0.2 {}
 T {standing current of o, 0.3
 ibias} 4490 1269.6 0 0 0.2 0.2 {}
