@@ -149,6 +149,65 @@ by CI.
    The controller's testbench drives en from x to 0. In d_cosim the outputs
    start at 0.
 
+1.23 Tuning range at hot_lowv
+   At ss, 1.62 V, 105 C with high R and C, f0 peaked near code 36 and fell
+   to 1.13 MHz at code 63 (tuning testbench). OTA2's fold diode, 4/0.5 um
+   on 20 kOhm of degeneration, rose to 1.21 V at the top code and pushed the
+   PMOS fold cascode into triode, so one fold branch carried 1 uA and OTA2's
+   pair was unbalanced by 10 uA. The fold diodes are wider and shorter with
+   less degeneration, and f0 rises at every code checked.
+
+1.24 PMOS cascodes at the top code
+   With the fold fixed, the PMOS cascodes of both DVCCTAs (X stages, fold,
+   fix and output copies) still sat in triode at hot_lowv code 63, because
+   they were narrow and the cascode bias generator put their gates 1.4 V
+   below vdd. The cascodes are two to six times wider, every PMOS
+   degeneration drop is halved and the bias resistor RB6 is 340 um. Node c
+   then sits within 25 mV of vag at the top code (it was 126 mV above).
+
+1.25 DAC span
+   With a base leg of 25 units the margin of f0 at code 0 was 4.6 % at the
+   fast corner and that at code 63 was 4.4 % at hot_lowv. The base leg is 19
+   units and the PMOS diode 5 units, so I_B2 = 0.9 uA (19 + code), 4.3 to 1
+   in current. The margins are at least 9 % at every corner (tuning
+   testbench, schematic).
+
+1.26 Loop delay
+   OTA2's transconductance lagged 3.2 deg at 2 MHz (4.4 ns) at tt and 4.5
+   deg at cold_rclow, read from the phase of its output current in an AC
+   run at the calibrated code. The fold branches carried 0.1 of the tail
+   current and the fold mirrors had degeneration of 10 to 20 kOhm on large
+   gates. Each fold source now carries 0.85 of ibias, the mirrors are short
+   (n1 4/0.5 um, fold diode 12/0.25 um) and the lead at C2 falls to 340 Ohm.
+   Q after calibration lies between 3.89 and 4.31 at the five corners
+   (calibrate testbench, schematic).
+
+1.27 Lead resistor segments
+   A single res_high_po_5p73 of 340 Ohm (L = 5.46 um) or 500 Ohm (8 um)
+   showed a loop-gain bump above 0 dB near 300 MHz in the vag buffer's
+   stability run at the fast corner, where 800 Ohm (12.8 um) and two
+   parallel 10.9 um segments show a clean roll-off. The lead is two 680 Ohm
+   segments in parallel.
+
+1.28 OTA1 fold mirror and THD
+   After the headroom changes, band-pass THD rose from 0.09 % to 1.3 % at tt
+   and to 5 % at cold_rclow. OTA1's fold diode had been widened to 8/1 um for
+   headroom and carried 0.5 of ibias1 (about 2.5 uA) against a signal of
+   about 0.6 uA, so its pole moved with the signal. The fix branch and the
+   output copies now carry 1.0 of ibias1, and the fold diode and its copies
+   are 4/0.5 um. THD is 0.26 % at tt and 1.3 % at cold_rclow.
+
+1.29 OTA1 pair length
+   With OTA1's pair at L = 1 um, Q at cold_rclow code 8 was 4.6 in an AC run.
+   The pair at 11.67/0.5 um raises g1 Rs at low current and gives 4.3 after
+   calibration.
+
+1.30 Low-pass offset after the mirror change
+   The short, lightly degenerated fold mirror of OTA2 (12/0.25 um on 4 um of
+   res_high_po) raised the low-pass offset sigma to 0.57 uA (30 samples,
+   tt). Its degeneration resistors are 12 um, which gives 0.43 uA while
+   keeping the mirror pole above 200 MHz.
+
 2 Testbenches
 -------------
 
@@ -192,6 +251,17 @@ by CI.
    A stretch row gates nothing, so a pending row under it has nothing failing
    beneath it, and the sign-off tool fails such a row. The open model bench
    of the notch stretch row stands under a key of the project's own.
+
+2.10 Lock figure
+   The first lock figure was 1 wherever done was high and the code lay inside
+   the range, so calibrations that ended 31 % low read as locked. The post
+   step now reads the final code and done level written by the deck and the
+   ring-down's f0, and sets locked only where f0 lies within two DAC steps
+   (one step taken as 50/(19 + code) %).
+
+2.11 Phase of en
+   en rose at a falling edge of clk_ref, which gave 28.75 us. It rises 10 ns
+   after a rising edge, and the calibration time is 28.99 us.
 
 3 Open points
 -------------

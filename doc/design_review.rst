@@ -11,7 +11,9 @@ Design review
 The plan was reviewed against the specification by reviewers who had no part
 in it. They worked concrete cases by reading and arithmetic, without
 simulation, and reported only faults they could show. A second reading of the
-plan added findings 12 and 13. The table below gives each failing case, its
+plan added findings 12 and 13, and the review of the plan's second revision,
+after the first cut failed at crossings of the range, added findings 14 to
+19. The table below gives each failing case, its
 severity, the fix taken into the design (or the reason for none) and the
 testbench, row or run that covers it.
 
@@ -96,8 +98,10 @@ testbench, row or run that covers it.
      - serious
      - R1 = R2 doubled (w0 C R = 8), both OTAs at one current density near an
        inversion coefficient of 1, OTA1 a single pair.
-     - thd row at every corner. The crossing runs are a make target that
-       comes later.
+     - thd row at every corner, cold_rclow included. The first cut was not
+       closed by this fix: at ss, 1.62 V, -40 C with low R and C it
+       calibrated to code 9 with Q 5.44 and THD 3.64 %. Finding 17 covers the
+       fix, and the crossing table (make crossings) records the crossings.
    * - 9
      - Calibration at -40 C and use at 105 C. R3's coefficient moves f0 by
        -3.7 % with the code held.
@@ -129,10 +133,12 @@ testbench, row or run that covers it.
        3.5 to 1 in current, and the OTA pairs run below an inversion
        coefficient of 1 (W/L 70 and 11.67), where gm follows current more
        closely.
-     - calibrate (function, f0_cal) at every corner: the calibrated code is
-       52 at slow and 2 at fast, so the fast side has little margin. The
-       crossing runs that would show the margin have not been run and are
-       listed as open.
+     - tuning rows (margin_low_pct, margin_high_pct, monotonic) and
+       calibrate at every corner. The first cut was not closed by this fix.
+       At ff and ss, 1.62 V, 105 C with high R and C, f0 fell as the code
+       rose above about 36, and calibration ended at code 55 with f0 31.4 %
+       (ff) and 28.1 % (ss) low. At ff, 1.98 V, -40 C with low R and C it
+       ended at code 4. Findings 14 and 16 cover the fix.
    * - 13
      - Typical corner. The loop's excess delay tau_e adds a negative
        conductance at node a. Retuning I_B1 restores Q, but the band-reject
@@ -144,3 +150,56 @@ testbench, row or run that covers it.
        because the X2 loop must then be slowed by as much as it leads.
      - function_notch row (transistors, typical). The notch_depth stretch row
        of the model comes with the model.
+   * - 14
+     - 1.62 V, 105 C, high R and C, every process. The stacks leave
+       saturation as the current rises, f0 falls above code 36 and the
+       calibration ends at code 55 with f0 31 % low while locked reads 1.
+     - serious
+     - Headroom set at hot_lowv from code 0 to 63: wider PMOS cascodes,
+       halved PMOS degeneration, a higher PMOS cascode bias and a lower
+       level at the fold diodes. The lock figure is 1 only where f0 lies
+       within two DAC steps of 2.000 MHz.
+     - tuning rows and calibrate (function, f0_cal) at hot_lowv; crossing
+       table.
+   * - 15
+     - A lead made of a resistor and C2 scales with RC, so it shrinks at
+       cold_rclow while the raw delay grows, and grows at hot_lowv. Q
+       reaches 5.4 at one corner and about 3.4 at the other.
+     - serious
+     - Raw loop delay cut from about 6 ns to about 2.7 ns at tt (more
+       standing current in OTA2's fold branches, short and lightly
+       degenerated fold mirrors), so the fixed lead falls to 340 Ohm and the
+       residue at the corners stays within about 1 ns.
+     - q_cal at five corners; q_mismatch (10 samples, the project's own
+       row); function_notch.
+   * - 16
+     - cold_rclow. OTA2 near an inversion coefficient of 0.8 gives gm2 about
+       I_B2^0.72, so the 3.5 to 1 DAC spans about 2.5 to 1 in gm2 against
+       the 2.53 to 1 that 3 % margins need.
+     - serious
+     - Base leg of 19 units with the unit raised to 0.9 uA, so the DAC spans
+       4.3 to 1 in current. The margins are at least 9 % at every corner on
+       the schematic.
+     - tuning rows at five corners.
+   * - 17
+     - cold_rclow. w0 C R1 = 5.9 and x = 0.54, so THD scales to 2.0 to
+       2.2 % even at Q = 4.1.
+     - serious
+     - OTA1's pair at W/L 23 raises g1 Rs at low current, and its fold
+       mirror carries twice the standing current with small devices, so
+       its pole stays fast. THD at cold_rclow is 1.3 % on the schematic.
+     - thd at five corners; crossing table.
+   * - 18
+     - hot_lowv first set at ff, while ss needs more tail current for the
+       same gm2 with higher thresholds.
+     - serious
+     - hot_lowv is ss, 1.62 V, 105 C, high R and C. ff at 1.62 V stays in
+       the crossing table.
+     - every row at hot_lowv.
+   * - 19
+     - en rising just after a clk_ref edge: the synchroniser releases reset
+       1.0 us later and done rises at 29.0 us.
+     - moderate
+     - Budget of 29 us. The calibrate testbench raises en 10 ns after a
+       rising edge of clk_ref.
+     - cal_time at five corners (28.99 us on the schematic).
