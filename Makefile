@@ -9,7 +9,7 @@ TCLSH     ?= tclsh
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist rtl sar-reset test calibrate clean
+.PHONY: all netlist rtl sar-reset test calibrate layout layout-png clean
 
 all: netlist rtl
 
@@ -39,6 +39,31 @@ sar-reset: rtl/biquad_sar.sv bench/sar_reset.sv
 	@mkdir -p build/sar
 	@iverilog -g2012 -o build/sar/sar_reset.vvp rtl/biquad_sar.sv bench/sar_reset.sv
 	@vvp -n build/sar/sar_reset.vvp
+
+# ------------------------------------------------------------------------------
+# Filter core, schematic and layout
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_NETLISTS := build/xschem/biquad_dvccta1.spice build/xschem/biquad_dvccta2.spice \
+                 netlist/biquad_core.spice
+
+build/core/biquad_core.spice: $(CORE_NETLISTS)
+	@mkdir -p build/core
+	@{ echo '* biquad_core with its DVCCTAs, written by make from $(CORE_NETLISTS)'; \
+	   for f in $(CORE_NETLISTS); do echo; cat $$f; done; } > $@
+
+layout: build/layout/biquad_core.gds build/core/biquad_core.spice
+
+build/layout/biquad_core.gds: layout/biquad_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^biquad_core:' build/layout/magic.log
+	@test -s $@
+
+# Picture of the drawn core for the design notes
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/biquad_core.gds doc/biquad_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
