@@ -185,6 +185,30 @@ set core {
     XSBP       pfet_01v8_lvt     {b hold_b vag vdd}                     1       0.35
 }
 
+# ------------------------------------------------------------------------------
+# Matched groups
+# ------------------------------------------------------------------------------
+# Units in their order along the row, D for a dummy. Pairs whose halves would
+# fall under the 7 um finger are drawn whole, side by side between dummies.
+# The fold mirror of DVCCTA2 (XMOF1, XMOF2) stays apart, because drawn ABBA
+# or side by side it left 23 to 25 dB of notch at code 18 after extraction.
+set patterns {
+    xd1   {D XMD3 XMD4 D}
+    xd1   {D XMD5 XMD6 D}
+    xd1   {XMXA1 XMXB1 XMXC1}
+    xd1   {XMXA4 XMXB4 XMXC4}
+    xd1   {XMO2 XMO3}
+    xd1   {D XMO4 XMO5 D}
+    xd1   {D XMOF1 XMOF2 XMOF2 XMOF1 D}
+    xd2   {D XMD3 XMD4 D}
+    xd2   {D XMD5 XMD6 D}
+    xd2   {XMXA1 XMXB1 XMXA1 XMXB1}
+    xd2   {XMXA4 XMXB4 XMXA4 XMXB4}
+    xd2   {XMO1 XMO2 XMO2 XMO1}
+    xd2   {D XMO4 XMO5 XMO5 XMO4 D}
+    core  {D XR2 XR1 D}
+}
+
 # Subcircuit ports of each DVCCTA, as biquad_core connects them
 set ports(xd1) {vdd vdd vss vss vag vag bias bias1 ibias ib1 y1 c y2 fin
                 x x1 xs xs1 z a o c zc out_br oc out_bp ocal ocal}
@@ -482,7 +506,7 @@ foreach {name model nets size1 size2} $core {
 # delay that the lead resistor cancels.
 set x_stage {XMXA1 XMXA2 XMXA3 XMXA4 XMD5 XMD6 XRXA1 XRXA2}
 
-proc group {devices owner patterns {names {}}} {
+proc group {devices owner models {names {}}} {
     global x_stage
     set front {}
     set rest {}
@@ -490,7 +514,7 @@ proc group {devices owner patterns {names {}}} {
         lassign $device name model nets size1 size2 group
         if {$group ne $owner} continue
         if {[llength $names] && $name ni $names} continue
-        if {![llength [lmap pattern $patterns {
+        if {![llength [lmap pattern $models {
             if {![string match $pattern $model]} continue
             set pattern
         }]]} continue
@@ -501,11 +525,65 @@ proc group {devices owner patterns {names {}}} {
         }
     }
     if {[llength $names]} {
-        return [lmap name $names { lsearch -inline -index 0 $rest $name }]
+        return [arrange [lmap name $names { lsearch -inline -index 0 $rest $name }] $owner]
     }
-    return [concat $front $rest]
+    return [arrange [concat $front $rest] $owner]
 }
 
+# A matched group is drawn as units in the order of its pattern, at the place
+# of its first member. A device named k times is split into k units.
+proc arrange {list owner} {
+    global patterns segment_max
+    set out {}
+    set done {}
+    foreach device $list {
+        set name [lindex $device 0]
+        if {$name in $done} continue
+        set pattern {}
+        foreach {group tokens} $patterns {
+            if {$group eq $owner && [lindex [split $name _] end] in $tokens} { set pattern $tokens }
+        }
+        if {![llength $pattern]} {
+            lappend out $device
+            continue
+        }
+        set prefix [expr {$owner eq "core" ? "" : "${owner}_"}]
+        set units {}
+        foreach token $pattern {
+            if {$token eq "D"} { lappend units D; continue }
+            set member [lsearch -inline -index 0 $list $prefix$token]
+            if {$member eq ""} { error "pattern of $owner names $token outside its row" }
+            lappend done $prefix$token
+            lassign $member full model nets size1 size2
+            set count [llength [lsearch -all $pattern $token]]
+            set index [incr seen($full)]
+            set unit_name [expr {$count > 1 ? "${full}_$index" : $full}]
+            if {[string match res* $model]} {
+                lappend units [list $unit_name $model $nets $size1 $size2 $owner]
+            } else {
+                lappend units [list $unit_name $model $nets [expr {double($size1) / $count}] $size2 $owner]
+            }
+        }
+
+        # Dummies copy their neighbour's unit, with every terminal on the body net
+        for {set k 0} {$k < [llength $units]} {incr k} {
+            if {[lindex $units $k] ne "D"} continue
+            set neighbour [lindex $units [expr {$k == 0 ? 1 : $k - 1}]]
+            lassign $neighbour unit_name model nets size1 size2
+            if {[string match res* $model]} {
+                set size1 [expr {double($size1) / max(1, int(ceil($size1 / $segment_max - 1e-9)))}]
+                set nets {vss vss}
+            } else {
+                set nets [lrepeat 4 [lindex $nets 3]]
+            }
+            lset units $k [list ${prefix}dummy[incr ::dummies] $model $nets $size1 $size2 $owner]
+        }
+        lappend out {*}$units
+    }
+    return $out
+}
+
+set dummies 0
 set rows [dict create \
     upper [concat [group $devices xd1 {*fet* cap*}] \
                   [group $devices core *fet*] \
