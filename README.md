@@ -102,12 +102,13 @@ The project is laid out as follows.
 |---|---|
 | xschem/ | leaf cells: biquad_dvccta1, biquad_dvccta2, biquad_dac, biquad_bias, biquad_vag, biquad_mux, biquad_latch |
 | netlist/ | biquad_core and biquad_top in SPICE |
+| layout/ | biquad_core drawn in Magic from the PDK's device generators |
 | rtl/ | biquad_sar, the calibration controller |
 | bench/ | ngspice testbenches and the d_cosim wrapper of the controller |
 | scripts/ | Tcl measurements (ring-down f0 and Q, THD, settling time) |
 | tests/ | tcltest cases of the measurements; tests/cases holds inputs written for them |
 | signoff/ | sign-off configuration, the specification's locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the core's layout |
 
 ## 5 Use
 
@@ -117,6 +118,7 @@ project needs and does not ship. Two commands do the rest on a fresh machine.
 
     make calibrate     # calibration at tt: prints f0, Q and the final code
     make test          # tcltest cases, then signoff run signoff/biquad.toml
+    make layout        # core layout into build/layout, core schematic into build/core
 
 `make calibrate` prints f0 (f0_mhz), its error from 2.000 MHz, Q and the code
 among the figures of the calibrate testbench. `make test` is the test command
