@@ -36,7 +36,7 @@ The band-pass current of DVCCTA1 is copied at ratio 4 into a 50 kOhm load.
 The latch samples it at each rising edge of clk_ref while the mux drives the
 filter with a square wave made from the same clock. A sample above vag means
 that f0 lies above the clock, and the controller clears the trial bit. The
-DAC sets the tail current of OTA2 to I_B2 = 0.75 uA (25 + code), and the tail
+DAC sets the tail current of OTA2 to I_B2 = 0.9 uA (19 + code), and the tail
 of OTA1 follows at the ratio chosen by qsel, so Q tracks the tuning. Nodes a
 and b of the filter are held at vag until the controller starts the
 calibration.
@@ -44,39 +44,44 @@ calibration.
 ## 2 Results
 
 Every figure below comes from the schematic netlists (leaf cells from xschem,
-core and top in SPICE, the controller in Icarus through d_cosim) in the run
-of `signoff run signoff/biquad.toml` that CI makes. Each row names its
-testbench, which `signoff sim signoff/biquad.toml BENCH --corner CORNER`
-runs alone. No figure comes from an extracted layout or from the
-model, neither of which exists yet. The corners are tt (tt, 1.80 V, 27 C),
-slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 105 C, low R
-and C).
+core and top in SPICE, the controller in Icarus through d_cosim), in runs of
+`signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0` on the
+commit that closed the tuning range, and from the mismatch runs of calibrate
+(10 samples) and offset (30 samples) at tt. No figure comes from an extracted
+layout or from the model. The drawn core (layout/) is at the first cut's sizes
+and is not yet in the benches. The corners are tt (tt, 1.80 V, 27 C), slow
+(ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 105 C, low R and C),
+hot_lowv (ss, 1.62 V, 105 C, high R and C) and cold_rclow (ss, 1.62 V, -40 C,
+low R and C). The calibrated codes were 17, 41, 4, 36 and 8.
 
-The rows of the specification are listed in the following table with the
-figure at each corner. The calibrated codes were 18 (tt), 52 (slow) and 2
-(fast).
+The rows of the specification and of the project are listed in the following
+table with the figure at each corner.
 
-| Row | Limit | tt | slow | fast | Met | Run |
-|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.04 % | 0.35 % | 0.08 % | on the schematic; the row asks for the extracted core, which is not drawn | calibrate |
-| cal_time, calibration time | at most 30 us | 28.75 us | 28.75 us | 28.75 us | yes | calibrate |
-| q_cal, band-pass Q | 3.4 to 4.6 | 3.95 | 4.02 | 4.18 | yes | calibrate |
-| lp_offset, low-pass offset sigma, 30 samples | at most 0.5 uA | 0.19 uA | | | yes | offset --samples 30 |
-| f0_mismatch, worst f0 error, 10 samples | at most 4 % | 0.82 % | | | yes | calibrate --samples 10 |
-| thd_bp, band-pass THD at 100 mVpp | at most 2 % | 0.07 % | 0.33 % | 0.22 % | yes | thd |
-| power, calibrated | at most 0.7 mW | 0.53 mW | | | yes | calibrate |
-| function, locked after calibration | 1 | 1 | 1 | 1 | yes | calibrate |
-| function_notch, band-reject depth, code 18 | at least 20 dB | 32.5 dB | (27.8 dB) | (34.0 dB) | yes, held at tt | notch |
-| stability, worst phase margin | at least 45 deg | 52.5 deg | 69.0 deg | 53.8 deg | yes | stability |
-| startup, settling after en | at most 3 us | 1.76 us | 2.65 us | 1.72 us | yes | startup |
-| model_f0, model against extracted core | at most 3 % | | | | not built | model |
-| notch_depth, stretch, model under mismatch | at least 40 dB | | | | not built | model_notch |
-| logic_reset, unknown outputs after reset | 0 | 0 (100 checks, Icarus, no corners) | | | yes | sar_reset |
-| logic_bench, logic_setup, logic_hold, logic_route | 0 failures, no negative slack, 0 violations | | | | not built | sar_bench, sar_flow |
+| Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
+|---|---|---|---|---|---|---|---|
+| f0_cal, f0 error after calibration | at most 3 % | 0.08 % | 0.60 % | 0.09 % | 0.31 % | 0.30 % | calibrate (schematic; the row asks for the extracted core) |
+| cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
+| q_cal | 3.4 to 4.6 | 3.89 | 3.92 | 4.11 | 4.01 | 4.31 | calibrate |
+| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.43 uA | | | | | offset |
+| f0_mismatch, worst of 10 samples | at most 4 % | 1.29 % | | | | | calibrate |
+| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.39 to 4.42, not met | | | | | calibrate |
+| thd_bp | at most 2 % | 0.26 % | 0.19 % | 0.40 % | 0.39 % | 1.30 % | thd |
+| power | at most 0.7 mW | 0.60 mW | | | | | calibrate |
+| function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
+| function_notch | at least 20 dB | 37.1 dB | | | | | notch |
+| stability, worst phase margin | at least 45 deg | 52.3 deg | 54.7 deg | 50.3 deg | 46.7 deg | 59.9 deg | stability |
+| startup | at most 3 us | 1.87 us | 2.44 us | 1.72 us | 1.70 us | 2.37 us | startup |
+| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 25.9 % | 41.9 % | 9.3 % | 38.0 % | 18.0 % | tuning |
+| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 38.0 % | 10.4 % | 68.1 % | 15.2 % | 54.9 % | tuning |
+| tuning_monotonic (project) | 1 | 1 | 1 | 1 | 1 | 1 | tuning |
+| model_f0, notch_depth, logic_bench, logic_setup, logic_hold, logic_route | | | | | | | not built |
+| logic_reset | 0 | 0 | | | | | sar_reset (Icarus) |
 
-Under mismatch at tt (10 samples) the calibrated Q spread from 3.75 to 4.64.
-The Q row holds at the three corners without mismatch, and no row judges Q
-under mismatch, but the spread is wider than the design budget.
+The thd, stability and startup figures at slow and cold_rclow (stability,
+startup) come from the run before the last change to OTA2's fold mirror
+degeneration, which moved the tt figures by less than 0.1 % and 0.1 deg. The
+crossings of the range are recorded in doc/crossings.rst (schematic core),
+where three crossings miss a row, as signoff/pending says.
 
 ## 3 Pins
 
@@ -102,13 +107,14 @@ The project is laid out as follows.
 |---|---|
 | xschem/ | leaf cells: biquad_dvccta1, biquad_dvccta2, biquad_dac, biquad_bias, biquad_vag, biquad_mux, biquad_latch |
 | netlist/ | biquad_core and biquad_top in SPICE |
+| layout/ | biquad_core drawn in Magic from the PDK's device generators |
 | rtl/ | biquad_sar, the calibration controller |
 | bench/ | ngspice testbenches and the d_cosim wrapper of the controller |
 | scripts/ | Tcl measurements (ring-down f0 and Q, THD, settling time) and the crossing runs |
 | tests/ | tcltest cases of the measurements; tests/cases holds inputs written for them |
 | signoff/ | sign-off configuration, the specification's locked limits and the pending list |
 | crossings/ | configuration of the crossing runs, kept out of CI |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossing table and the core's layout |
 
 ## 5 Use
 
@@ -118,6 +124,7 @@ project needs and does not ship. Two commands do the rest on a fresh machine.
 
     make calibrate     # calibration at tt: prints f0, Q and the final code
     make test          # tcltest cases, then signoff run signoff/biquad.toml
+    make layout        # core layout into build/layout, core schematic into build/core
 
 `make calibrate` prints f0 (f0_mhz), its error from 2.000 MHz, Q and the code
 among the figures of the calibrate testbench. `make test` is the test command
