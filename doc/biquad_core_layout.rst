@@ -11,8 +11,9 @@ Layout of the filter core
 The filter core biquad_core is drawn in Magic by layout/biquad_core.tcl from
 the PDK's device generators, and `make layout` writes
 build/layout/biquad_core.gds and its .mag. The layout is flat above the
-generated devices and holds both DVCCTAs, R1 to R3, the lead resistor, C1,
-C2 and the hold switches with their NOR gate and inverter.
+generated devices and holds both DVCCTAs, R1 to R3, the two parallel segments
+of the lead resistor, C1, C2 and the hold switches with their NOR gate and
+inverter.
 
 .. image:: biquad_core_layout.png
 
@@ -22,17 +23,22 @@ capacitors stand in a lower row. Every net runs on one metal3 track in the
 channel between the rows. The upper row reaches its tracks with metal2 from
 source, drain and body and with metal4 from the gates. The lower row reaches
 them with metal4. Pins are labelled on their tracks at the nearer side edge.
+The output ocal has the top track of the channel to itself, next to the
+drains that drive it, and the vss track runs directly below it (see 4.4).
 
 The sizes are kept in one table at the head of the script, one line a
 device, and the placement follows the generated cells' bounding boxes, so a
-size change is a one-line edit. The drawing rules in the following table
-apply.
+size change is a one-line edit. Each generated cell is named after its
+parameters (for example sky130_fd_pr__nfet_01v8_w8p0_l0p5_nf2_topc1_botc0),
+because the PDK's own cell names are a short hash of the parameter values
+that two sizes can share. The drawing rules in the following table apply.
 
 ==========================  =====================================================
 Rule                        Value
 ==========================  =====================================================
-MOSFET fingers              W split into fingers of at least 7 um, single below
+MOSFET fingers              at least 7 um on the 0.01 um grid, single below 14 um
 Resistor segments           at most 90 um, in series, joined in metal1
+Lead resistor               two 10.92 um segments of res_high_po_5p73 in parallel
 C1, C2                      3 x 3 units of 21.035 um each
 Device spacing              1.4 um between bounding boxes
 Channel tracks              0.5 um metal3 on a 1.0 um pitch
@@ -43,8 +49,8 @@ The pins are placed as listed in the following table.
 =======  ==========================================================================
 Edge     Pins
 =======  ==========================================================================
-left     vss, bias1, ib1, fin, out_bp, out_lp, out_br, ocal, x1, xs1, cal, done
-right    vdd, vag, bias2, ib2, x2, xs2
+left     vss, bias1, ib1, fin, out_bp, out_br, ocal, x1, xs1, cal, done
+right    vdd, vag, bias2, ib2, out_lp, x2, xs2
 =======  ==========================================================================
 
 2 Sign-off
@@ -56,39 +62,40 @@ bench bench/core_notch.sp feeds the core from PTAT current sources at the
 currents of code 18 (bias1 and bias2 5.28 uA, ib1 5.71 uA, ib2 34.3 uA at
 27 C, each with 10 MOhm in parallel), drives fin through 1 kOhm and loads the
 outputs with 5 kOhm to mid-supply. The currents are those of the schematic
-top at tt. The run's results are listed in the following table. It took 46 s
-wall time.
+top at tt. The results of that run on the layout at the current sizes are
+listed in the following table. The run took 43 s wall time.
 
 ===================  ===========================================  ============
 Check                Result                                       Met
 ===================  ===========================================  ============
 drc                  no violation, Magic full rules and KLayout   yes
-lvs                  layout matches the schematic                 yes
-pex                  4.90 pF of wiring capacitance                yes
-core_notch (tt)      33.7 dB, at least 20 dB                      yes
+lvs                  170 devices and 18 ports match               yes
+pex                  5.29 pF of wiring capacitance                yes
+core_notch (tt)      31.9 dB, at least 20 dB                      yes
 fault r1_on_x1       caught by LVS                                yes
-area                 137,104 um2 (862 um by 159 um)
+area                 144,298 um2 (924 um by 156 um)
 ===================  ===========================================  ============
 
 The row is held at tt only, as the specification's function_notch row is.
-The other corners were run with `signoff sim signoff/biquad_core.toml
+Every corner was also run with `signoff sim signoff/biquad_core.toml
 core_notch --corner NAME`, on the extracted core and with --schematic on the
-schematic core. Their figures are listed in the following table. At
-cold_rclow the schematic core also misses 20 dB at code 18, so that corner
-is a limit of the fixed code and not of the layout.
+schematic core, after the sign-off run above. Their figures are listed in the
+following table. The fixed code keeps more than 20 dB at every corner, with
+the least margin at cold_rclow, where the schematic core is no deeper than the
+extracted one.
 
 ============  ===================  ===================  ====================
 Corner        Depth, extracted     Depth, schematic     f0, extracted
 ============  ===================  ===================  ====================
-tt            33.7 dB              37.4 dB              1.917 MHz
-slow          29.2 dB              29.9 dB              1.514 MHz
-fast          31.7 dB              33.8 dB              2.371 MHz
-hot_lowv      20.2 dB              24.9 dB              1.514 MHz
-cold_rclow    10.7 dB              11.8 dB              2.200 MHz
+tt            31.9 dB              35.2 dB              1.917 MHz
+slow          32.9 dB              42.5 dB              1.522 MHz
+fast          38.0 dB              32.9 dB              2.344 MHz
+hot_lowv      23.1 dB              27.2 dB              1.613 MHz
+cold_rclow    22.6 dB              21.7 dB              2.200 MHz
 ============  ===================  ===================  ====================
 
-The schematic core gives f0 = 2.007 MHz at tt and code 18. The extracted core
-is 4.5 % lower, mostly because of 0.37 pF of fringe between each MIM top
+The schematic core gives f0 = 2.018 MHz at tt and code 18. The extracted core
+is 5.0 % lower, mostly because of 0.37 pF of fringe between each MIM top
 plate and its bottom plate and of the contact heads of the resistor
 segments. The calibration absorbs the shift with a higher code.
 
@@ -108,7 +115,7 @@ X pair (XMD5, XMD6)                 side by side, dummies          side by side,
 X and Z copies (XMXA, XMXB)         adjacent, with XMXC            interdigitated ABAB (stages 1, 4)
 OTA tail mirror                     XMO2, XMO3 adjacent            XMO1, XMO2 ABBA
 OTA pair (XMO4, XMO5)               side by side, dummies          ABBA, dummies
-Fold mirror (XMOF1, XMOF2)          ABBA, dummies                  apart
+Fold mirror (XMOF1, XMOF2)          ABBA, dummies                  ABBA, dummies
 R1, R2                              side by side, dummies at the ends
 ==================================  =============================  =============================
 
@@ -119,20 +126,25 @@ The following points of the matching plan are not drawn yet.
   array with a ring of dummies.
 - R3 stands at the right end of the lower row and not next to R1 and R2,
   because its node x2 must stay short.
-- The fold mirror of DVCCTA2 stays apart. Drawn ABBA or side by side between
-  dummies, it left 23 to 25 dB of notch at code 18 after extraction.
+
+At the first cut's sizes the fold mirror of DVCCTA2 left only 23 to 25 dB of
+notch at code 18 when drawn ABBA, and it was kept apart. At the current sizes
+(103.68/1 um, units of six 8.64 um fingers) ABBA gives 31.9 dB against
+32.9 dB drawn apart, for 3.1 % more area, and ABBA is drawn.
 
 4 Layout effects
 ----------------
 
 Three effects of the drawing moved the notch in extraction. They were found
-with the core_notch bench at tt while the layout was drawn.
+with the core_notch bench at tt while the layout was drawn. A fourth, the
+coupling of ocal, was found with the extracted core in the whole filter.
 
 4.1 Contact heads of resistor segments
    Every segment of res_high_po_0p69 adds two contact heads, about 0.5 kOhm,
    which the schematic does not hold. With segments of 8 um, R1 rose by about
-   14 %, and f0 at code 18 fell to 1.79 MHz in the first extraction. Segments are now up to 90 um long, so R1 and R2
-   have two segments each and R3 and the lead resistor one.
+   14 %, and f0 at code 18 fell to 1.79 MHz in the first extraction. Segments
+   are now up to 90 um long, so R1 and R2 have two segments each, and R3 and
+   each lead segment one.
 
 4.2 Load on the X nodes
    The lead resistor cancels the delay of X2 and OTA2, and a few tens of fF
@@ -145,4 +157,34 @@ with the core_notch bench at tt while the layout was drawn.
 4.3 Finger width
    The models are binned in W at 7 um. A wide device drawn in fingers under
    7 um takes another bin than its schematic, so fingers stay at 7 um or
-   wider.
+   wider. The generator also rounds a finger to 0.01 um, so the finger count
+   is chosen to split W exactly on that grid (153.6 um in 20 fingers of
+   7.68 um, not 21 of 7.315 um drawn as 7.32 um).
+
+4.4 Coupling of ocal
+   The output ocal drives the clocked latch outside the core. In the first
+   cut, its track coupled 2.4 fF to lead, 1.6 fF to b and 0.6 fF to a, and
+   the kick at each clock edge showed as spikes of about 15 nA on out_bp in
+   the whole filter. The ocal track is now the top track of the channel, 2 um
+   below the transistor row, so its metal2 straps are short, and the vss
+   track lies between it and every other track. The remaining coupling to the
+   nodes of the filter comes from straps that cross the ocal track, as
+   listed in the following table (extracted core of the sign-off run above).
+
+   ======================  ===========
+   Net                     Coupling
+   ======================  ===========
+   c                       0.31 fF
+   a                       0.24 fF
+   xs1                     0.14 fF
+   x1                      0.12 fF
+   vag                     0.25 fF
+   out_bp                  0.17 fF
+   b, lead, x2, xs2        none
+   vss                     54.4 fF
+   all nets                101.4 fF
+   ======================  ===========
+
+   The rest is mostly to the internal nodes of the ocal output stage of
+   DVCCTA1 (14.4 fF to ocalp_mid). The spikes on out_bp were not simulated
+   again with this layout.

@@ -21,7 +21,7 @@ set dvccta1 {
     XMB7       pfet_01v8_lvt     {ncasc pbias ncg_src vdd}              16      2
     XMB8       nfet_01v8         {ncasc ncasc ncasc_src vss}            4       0.5
     XRB5       res_high_po_0p69  {vss ncasc_src}                        508.46  -
-    XRB6       res_high_po_0p69  {pcasc_src vdd}                        508.46  -
+    XRB6       res_high_po_0p69  {pcasc_src vdd}                        340     -
     XMB9       pfet_01v8_lvt     {pcasc pcasc pcasc_src vdd}            4       0.5
     XMD1       nfet_01v8         {tail1 bias vss vss}                   4       1
     XMD2       nfet_01v8         {tail2 bias vss vss}                   4       1
@@ -33,21 +33,21 @@ set dvccta1 {
     XMD7       pfet_01v8_lvt     {mirror mirror load1_src vdd}          4       1
     XRD2       res_high_po_0p69  {load2_src vdd}                        168.74  -
     XMD8       pfet_01v8_lvt     {drive mirror load2_src vdd}           4       1
-    XRXA1      res_high_po_0p69  {xp_src vdd}                           168.74  -
+    XRXA1      res_high_po_0p69  {xp_src vdd}                           84.37   -
     XMXA1      pfet_01v8_lvt     {xp_mid drive xp_src vdd}              8       2
-    XMXA2      pfet_01v8_lvt     {x pcasc xp_mid vdd}                   4       0.5
+    XMXA2      pfet_01v8_lvt     {x pcasc xp_mid vdd}                   12      0.5
     XMXA3      nfet_01v8         {x ncasc xn_mid vss}                   4       0.5
     XMXA4      nfet_01v8         {xn_mid nsink xn_src vss}              4       2
     XRXA2      res_high_po_0p69  {vss xn_src}                           168.74  -
-    XRXB1      res_high_po_0p69  {zp_src vdd}                           168.74  -
+    XRXB1      res_high_po_0p69  {zp_src vdd}                           84.37   -
     XMXB1      pfet_01v8_lvt     {zp_mid drive zp_src vdd}              8       2
-    XMXB2      pfet_01v8_lvt     {z pcasc zp_mid vdd}                   4       0.5
+    XMXB2      pfet_01v8_lvt     {z pcasc zp_mid vdd}                   12      0.5
     XMXB3      nfet_01v8         {z ncasc zn_mid vss}                   4       0.5
     XMXB4      nfet_01v8         {zn_mid nsink zn_src vss}              4       2
     XRXB2      res_high_po_0p69  {vss zn_src}                           168.74  -
-    XRXC1      res_high_po_0p69  {zcp_src vdd}                          168.74  -
+    XRXC1      res_high_po_0p69  {zcp_src vdd}                          84.37   -
     XMXC1      pfet_01v8_lvt     {zcp_mid drive zcp_src vdd}            8       2
-    XMXC2      pfet_01v8_lvt     {zc pcasc zcp_mid vdd}                 4       0.5
+    XMXC2      pfet_01v8_lvt     {zc pcasc zcp_mid vdd}                 12      0.5
     XMXC3      nfet_01v8         {zc ncasc zcn_mid vss}                 4       0.5
     XMXC4      nfet_01v8         {zcn_mid nsink zcn_src vss}            4       2
     XRXC2      res_high_po_0p69  {vss zcn_src}                          168.74  -
@@ -55,42 +55,42 @@ set dvccta1 {
     XMO2       nfet_01v8         {ota_s1 ibias vss vss}                 8       2
     XMO3       nfet_01v8         {ota_s2 ibias vss vss}                 8       2
     XRO1       res_high_po_0p69  {ota_s2 ota_s1}                        77.02   -
-    XMO4       nfet_01v8_lvt     {fold1 z ota_s1 vss}                   11.67   1
-    XMO5       nfet_01v8_lvt     {fold2 vag ota_s2 vss}                 11.67   1
+    XMO4       nfet_01v8_lvt     {fold1 z ota_s1 vss}                   11.67   0.5
+    XMO5       nfet_01v8_lvt     {fold2 vag ota_s2 vss}                 11.67   0.5
     XMO6       nfet_01v8         {fixref ibias vss vss}                 4.0     2
-    XRO2       res_high_po_0p69  {fixref_src vdd}                       211.21  -
+    XRO2       res_high_po_0p69  {fixref_src vdd}                       105.605 -
     XMO7       pfet_01v8_lvt     {fixref fixref fixref_src vdd}         9.6     2
-    XROF1      res_high_po_0p69  {fold1_src vdd}                        65.24   -
+    XROF1      res_high_po_0p69  {fold1_src vdd}                        32.62   -
     XMOF1      pfet_01v8_lvt     {fold1 fixref fold1_src vdd}           30.72   2
-    XMOF1C     pfet_01v8_lvt     {n1 pcasc fold1 vdd}                   7.68    0.5
-    XROF2      res_high_po_0p69  {fold2_src vdd}                        65.24   -
+    XMOF1C     pfet_01v8_lvt     {n1 pcasc fold1 vdd}                   23.04   0.5
+    XROF2      res_high_po_0p69  {fold2_src vdd}                        32.62   -
     XMOF2      pfet_01v8_lvt     {fold2 fixref fold2_src vdd}           30.72   2
-    XMOF2C     pfet_01v8_lvt     {fold pcasc fold2 vdd}                 7.68    0.5
+    XMOF2C     pfet_01v8_lvt     {fold pcasc fold2 vdd}                 23.04   0.5
     XMO10      nfet_01v8         {n1 n1 vss vss}                        2       2
     XMO11      nfet_01v8         {fold n1 vss vss}                      2       2
-    XROFX      res_high_po_0p69  {fix_mid_src vdd}                      105.05  -
-    XMOFX      pfet_01v8_lvt     {fix_mid fixref fix_mid_src vdd}       19.2    2
-    XMOFXC     pfet_01v8_lvt     {fold pcasc fix_mid vdd}               4.8     0.5
-    XMO13      nfet_01v8         {fold fold fold_src vss}               2       1
-    XRO13      res_high_po_0p69  {vss fold_src}                         105.05  -
-    XROOP      res_high_po_0p69  {op_mid_src vdd}                       105.05  -
-    XMOOP      pfet_01v8_lvt     {op_mid fixref op_mid_src vdd}         19.2    2
-    XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   4.8     0.5
+    XROFX      res_high_po_0p69  {fix_mid_src vdd}                      26.262  -
+    XMOFX      pfet_01v8_lvt     {fix_mid fixref fix_mid_src vdd}       38.4    2
+    XMOFXC     pfet_01v8_lvt     {fold pcasc fix_mid vdd}               28.8    0.5
+    XMO13      nfet_01v8         {fold fold fold_src vss}               4       0.5
+    XRO13      res_high_po_0p69  {vss fold_src}                         52.525  -
+    XROOP      res_high_po_0p69  {op_mid_src vdd}                       26.262  -
+    XMOOP      pfet_01v8_lvt     {op_mid fixref op_mid_src vdd}         38.4    2
+    XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   28.8    0.5
     XMOOC      nfet_01v8         {o ncasc on_mid vss}                   4.8     0.5
-    XMOON      nfet_01v8         {on_mid fold on_src vss}               2       1
-    XROON      res_high_po_0p69  {vss on_src}                           105.05  -
-    XROOCP     res_high_po_0p69  {ocp_mid_src vdd}                      105.05  -
-    XMOOCP     pfet_01v8_lvt     {ocp_mid fixref ocp_mid_src vdd}       19.2    2
-    XMOOCPC    pfet_01v8_lvt     {oc pcasc ocp_mid vdd}                 4.8     0.5
+    XMOON      nfet_01v8         {on_mid fold on_src vss}               4       0.5
+    XROON      res_high_po_0p69  {vss on_src}                           52.525  -
+    XROOCP     res_high_po_0p69  {ocp_mid_src vdd}                      26.262  -
+    XMOOCP     pfet_01v8_lvt     {ocp_mid fixref ocp_mid_src vdd}       38.4    2
+    XMOOCPC    pfet_01v8_lvt     {oc pcasc ocp_mid vdd}                 28.8    0.5
     XMOOCC     nfet_01v8         {oc ncasc ocn_mid vss}                 4.8     0.5
-    XMOOCN     nfet_01v8         {ocn_mid fold ocn_src vss}             2       1
-    XROOCN     res_high_po_0p69  {vss ocn_src}                          105.05  -
-    XROOCALP   res_high_po_0p69  {ocalp_mid_src vdd}                    25.42   -
-    XMOOCALP   pfet_01v8_lvt     {ocalp_mid fixref ocalp_mid_src vdd}   76.8    2
-    XMOOCALPC  pfet_01v8_lvt     {ocal pcasc ocalp_mid vdd}             19.2    0.5
+    XMOOCN     nfet_01v8         {ocn_mid fold ocn_src vss}             4       0.5
+    XROOCN     res_high_po_0p69  {vss ocn_src}                          52.525  -
+    XROOCALP   res_high_po_0p69  {ocalp_mid_src vdd}                    6.355   -
+    XMOOCALP   pfet_01v8_lvt     {ocalp_mid fixref ocalp_mid_src vdd}   153.6   2
+    XMOOCALPC  pfet_01v8_lvt     {ocal pcasc ocalp_mid vdd}             115.2   0.5
     XMOOCALC   nfet_01v8         {ocal ncasc ocaln_mid vss}             19.2    0.5
-    XMOOCALN   nfet_01v8         {ocaln_mid fold ocaln_src vss}         8       1
-    XROOCALN   res_high_po_0p69  {vss ocaln_src}                        25.42   -
+    XMOOCALN   nfet_01v8         {ocaln_mid fold ocaln_src vss}         16      0.5
+    XROOCALN   res_high_po_0p69  {vss ocaln_src}                        12.71   -
 }
 
 set dvccta2 {
@@ -107,7 +107,7 @@ set dvccta2 {
     XMB7       pfet_01v8_lvt     {ncasc pbias ncg_src vdd}              16      2
     XMB8       nfet_01v8         {ncasc ncasc ncasc_src vss}            4       0.5
     XRB5       res_high_po_0p69  {vss ncasc_src}                        508.46  -
-    XRB6       res_high_po_0p69  {pcasc_src vdd}                        508.46  -
+    XRB6       res_high_po_0p69  {pcasc_src vdd}                        340     -
     XMB9       pfet_01v8_lvt     {pcasc pcasc pcasc_src vdd}            4       0.5
     XMD1       nfet_01v8         {tail1 bias vss vss}                   16      1
     XMD2       nfet_01v8         {tail2 bias vss vss}                   16      1
@@ -120,15 +120,15 @@ set dvccta2 {
     XRD2       res_high_po_0p69  {load2_src vdd}                        41.35   -
     XMD8       pfet_01v8_lvt     {drive mirror load2_src vdd}           8       0.5
     XCD1       cap_mim_m3_1      {drive vdd}                            8.51    8.51
-    XRXA1      res_high_po_0p69  {xp_src vdd}                           41.35   -
+    XRXA1      res_high_po_0p69  {xp_src vdd}                           20.675  -
     XMXA1      pfet_01v8_lvt     {xp_mid drive xp_src vdd}              16      1
-    XMXA2      pfet_01v8_lvt     {x pcasc xp_mid vdd}                   6       0.35
+    XMXA2      pfet_01v8_lvt     {x pcasc xp_mid vdd}                   12      0.35
     XMXA3      nfet_01v8         {x ncasc xn_mid vss}                   4       0.15
     XMXA4      nfet_01v8         {xn_mid nsink xn_src vss}              16      2
     XRXA2      res_high_po_0p69  {vss xn_src}                           41.35   -
-    XRXB1      res_high_po_0p69  {zp_src vdd}                           41.35   -
+    XRXB1      res_high_po_0p69  {zp_src vdd}                           20.675  -
     XMXB1      pfet_01v8_lvt     {zp_mid drive zp_src vdd}              16      1
-    XMXB2      pfet_01v8_lvt     {z pcasc zp_mid vdd}                   6       0.35
+    XMXB2      pfet_01v8_lvt     {z pcasc zp_mid vdd}                   12      0.35
     XMXB3      nfet_01v8         {z ncasc zn_mid vss}                   4       0.15
     XMXB4      nfet_01v8         {zn_mid nsink zn_src vss}              16      2
     XRXB2      res_high_po_0p69  {vss zn_src}                           41.35   -
@@ -137,40 +137,41 @@ set dvccta2 {
     XMO4       nfet_01v8_lvt     {fold1 z ota_s vss}                    70      1
     XMO5       nfet_01v8_lvt     {fold2 vag ota_s vss}                  70      1
     XMO6       nfet_01v8         {fixref ibias vss vss}                 4.8     1
-    XRO2       res_high_po_0p69  {fixref_src vdd}                       87.35   -
+    XRO2       res_high_po_0p69  {fixref_src vdd}                       43.675  -
     XMO7       pfet_01v8_lvt     {fixref fixref fixref_src vdd}         23.04   2
-    XROF1      res_high_po_0p69  {fold1_src vdd}                        13.63   -
-    XMOF1      pfet_01v8_lvt     {fold1 fixref fold1_src vdd}           138.24  2
-    XMOF1C     pfet_01v8_lvt     {n1 pcasc fold1 vdd}                   34.56   0.5
-    XROF2      res_high_po_0p69  {fold2_src vdd}                        13.63   -
-    XMOF2      pfet_01v8_lvt     {fold2 fixref fold2_src vdd}           138.24  2
-    XMOF2C     pfet_01v8_lvt     {fold pcasc fold2 vdd}                 34.56   0.5
-    XMO10      nfet_01v8         {n1 n1 vss vss}                        8       1
-    XMO11      nfet_01v8         {fold n1 vss vss}                      8       1
-    XROFX      res_high_po_0p69  {fix_mid_src vdd}                      43.12   -
-    XMOFX      pfet_01v8_lvt     {fix_mid fixref fix_mid_src vdd}       46.08   2
-    XMOFXC     pfet_01v8_lvt     {fold pcasc fix_mid vdd}               11.52   0.5
-    XMO13      nfet_01v8         {fold fold fold_src vss}               4       0.5
-    XRO13      res_high_po_0p69  {vss fold_src}                         43.12   -
-    XROOP      res_high_po_0p69  {op_mid_src vdd}                       43.12   -
-    XMOOP      pfet_01v8_lvt     {op_mid fixref op_mid_src vdd}         46.08   2
-    XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   11.52   0.5
+    XROF1      res_high_po_0p69  {fold1_src vdd}                        4.544   -
+    XMOF1      pfet_01v8_lvt     {fold1 fixref fold1_src vdd}           103.68  1
+    XMOF1C     pfet_01v8_lvt     {n1 pcasc fold1 vdd}                   51.84   0.5
+    XROF2      res_high_po_0p69  {fold2_src vdd}                        4.544   -
+    XMOF2      pfet_01v8_lvt     {fold2 fixref fold2_src vdd}           103.68  1
+    XMOF2C     pfet_01v8_lvt     {fold pcasc fold2 vdd}                 51.84   0.5
+    XMO10      nfet_01v8         {n1 n1 vss vss}                        4       0.5
+    XMO11      nfet_01v8         {fold n1 vss vss}                      4       0.5
+    XROFX      res_high_po_0p69  {fix_mid_src vdd}                      14.374  -
+    XMOFX      pfet_01v8_lvt     {fix_mid fixref fix_mid_src vdd}       69.12   2
+    XMOFXC     pfet_01v8_lvt     {fold pcasc fix_mid vdd}               34.56   0.5
+    XMO13      nfet_01v8         {fold fold fold_src vss}               12      0.25
+    XRO13      res_high_po_0p69  {vss fold_src}                         12      -
+    XROOP      res_high_po_0p69  {op_mid_src vdd}                       14.374  -
+    XMOOP      pfet_01v8_lvt     {op_mid fixref op_mid_src vdd}         69.12   2
+    XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   34.56   0.5
     XMOOC      nfet_01v8         {o ncasc on_mid vss}                   11.52   0.5
-    XMOON      nfet_01v8         {on_mid fold on_src vss}               4       0.5
-    XROON      res_high_po_0p69  {vss on_src}                           43.12   -
-    XROOCP     res_high_po_0p69  {ocp_mid_src vdd}                      43.12   -
-    XMOOCP     pfet_01v8_lvt     {ocp_mid fixref ocp_mid_src vdd}       46.08   2
-    XMOOCPC    pfet_01v8_lvt     {oc pcasc ocp_mid vdd}                 11.52   0.5
+    XMOON      nfet_01v8         {on_mid fold on_src vss}               12      0.25
+    XROON      res_high_po_0p69  {vss on_src}                           12      -
+    XROOCP     res_high_po_0p69  {ocp_mid_src vdd}                      14.374  -
+    XMOOCP     pfet_01v8_lvt     {ocp_mid fixref ocp_mid_src vdd}       69.12   2
+    XMOOCPC    pfet_01v8_lvt     {oc pcasc ocp_mid vdd}                 34.56   0.5
     XMOOCC     nfet_01v8         {oc ncasc ocn_mid vss}                 11.52   0.5
-    XMOOCN     nfet_01v8         {ocn_mid fold ocn_src vss}             4       0.5
-    XROOCN     res_high_po_0p69  {vss ocn_src}                          43.12   -
+    XMOOCN     nfet_01v8         {ocn_mid fold ocn_src vss}             12      0.25
+    XROOCN     res_high_po_0p69  {vss ocn_src}                          12      -
 }
 
 set core {
     XR1        res_high_po_0p69  {c vag}                                167.89  -
     XR2        res_high_po_0p69  {x1 vag}                               167.89  -
     XR3        res_high_po_0p69  {x2 vag}                               68.53   -
-    XRZ        res_high_po_5p73  {lead vag}                             12.84   -
+    XRZ1       res_high_po_5p73  {lead vag}                             10.92   -
+    XRZ2       res_high_po_5p73  {lead vag}                             10.92   -
     XC1        cap_mim_m3_1      {a vag}                                63.1    63.1
     XC2        cap_mim_m3_1      {b lead}                               63.1    63.1
     XHP1       pfet_01v8         {hold_p cal vdd vdd}                   1       0.15
@@ -190,8 +191,6 @@ set core {
 # ------------------------------------------------------------------------------
 # Units in their order along the row, D for a dummy. Pairs whose halves would
 # fall under the 7 um finger are drawn whole, side by side between dummies.
-# The fold mirror of DVCCTA2 (XMOF1, XMOF2) stays apart, because drawn ABBA
-# or side by side it left 23 to 25 dB of notch at code 18 after extraction.
 set patterns {
     xd1   {D XMD3 XMD4 D}
     xd1   {D XMD5 XMD6 D}
@@ -206,6 +205,7 @@ set patterns {
     xd2   {XMXA4 XMXB4 XMXA4 XMXB4}
     xd2   {XMO1 XMO2 XMO2 XMO1}
     xd2   {D XMO4 XMO5 XMO5 XMO4 D}
+    xd2   {D XMOF1 XMOF2 XMOF2 XMOF1 D}
     core  {D XR2 XR1 D}
 }
 
@@ -218,6 +218,12 @@ set ports(xd2) {vdd vdd vss vss vag vag bias bias2 ibias ib2 y1 a y2 vag
 # Nodes that the X buffers sense get tracks of their own with a free track
 # on each side, because a few tens of fF from a neighbour fill the notch.
 set quiet {c a b x1 xs1 x2 xs2}
+
+# The output ocal drives a clocked latch outside the core, and its kick
+# reaches the band-pass output through any coupling to the integrator nodes.
+# It takes the top track of the channel, next to its own drains and far from
+# the quiet tracks, with the vss track below it as a shield.
+set shielded {ocal vss}
 
 set pins {vdd vss vag bias1 bias2 ib1 ib2 fin out_bp out_lp out_br ocal
           x1 xs1 x2 xs2 cal done}
@@ -323,9 +329,27 @@ proc generate {name model parameters} {
     global build cells
     set spot [expr {[incr ::generated] * 40000}]
     box $spot 2000000 $spot 2000000
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
+
+    # The kit names a generated cell by a 30-bit hash of its parameter
+    # values, and two sizes can share it (16/0.5 um in two fingers and
+    # 4/0.5 um in one do). Magic then draws the second device into the first
+    # one's cell. Cells are renamed after their parameters instead, and a
+    # size seen before reuses its cell.
+    set def sky130_fd_pr__${model}
+    dict for {key value} $parameters { append def _$key[string map {. p} $value] }
+    if {[cellname list exists $def] ne "0"} {
+        getcell $def
+        identify $name
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
+        select cell $name
+        cellname rename [lindex [instance list celldef] 0] $def
+    }
     select cell $name
-    set def [lindex [instance list celldef] 0]
+    if {[lindex [instance list celldef] 0] ne $def} {
+        error "$name: generated cell is not $def"
+    }
+
     if {![info exists cells($def)]} {
         cellname filepath $def $build
         writeall force $def
@@ -590,7 +614,7 @@ set rows [dict create \
                   [lreverse [group $devices xd2 {*fet* cap*}]]] \
     lower [concat [group $devices core * {XR2 XR1}] \
                   [group $devices xd1 res*] \
-                  [group $devices core * {XC1 XC2 XRZ}]] \
+                  [group $devices core * {XC1 XC2 XRZ1 XRZ2}]] \
     right [concat [group $devices core * XR3] \
                   [group $devices xd2 res*]]]
 
@@ -609,8 +633,16 @@ foreach row {upper lower right} {
         lassign $device name model nets size1 size2
         switch -glob $model {
             *fet* {
-                set nf [expr {max(1, int(floor($size1 / $finger_min + 1e-9)))}]
-                set w [expr {[grid [expr {double($size1) / $nf}]] / 200.0}]
+                # The generator snaps a finger to 0.01 um, so the count is the
+                # largest, down to half the most, that splits W on that grid,
+                # and the drawn W stays that of the schematic.
+                set most [expr {max(1, int(floor($size1 / $finger_min + 1e-9)))}]
+                set hundredths [expr {round($size1 * 100)}]
+                set nf $most
+                for {set count $most} {$count > $most / 2} {incr count -1} {
+                    if {$hundredths % $count == 0} { set nf $count; break }
+                }
+                set w [expr {round(double($hundredths) / $nf) / 100.0}]
                 set parameters [list w $w l $size2 nf $nf topc 1 botc 0]
             }
             res* {
@@ -727,11 +759,15 @@ foreach pin $pins {
 # Left-edge packing: a track holds nets whose spans do not overlap.
 set order [lsort -integer -index 1 [lmap {net span} $spans {list $net {*}$span}]]
 set ends {}
+foreach net $shielded {
+    dict set tracks $net [list [llength $ends] {*}[dict get $spans $net]]
+    lappend ends {}
+}
 foreach entry $order {
     lassign $entry net x1 x2
-    if {$net in $quiet} continue
+    if {$net in $quiet || $net in $shielded} continue
     set track -1
-    for {set t 0} {$t < [llength $ends]} {incr t} {
+    for {set t [llength $shielded]} {$t < [llength $ends]} {incr t} {
         if {[lindex $ends $t] + 100 <= $x1} { set track $t; break }
     }
     if {$track < 0} { set track [llength $ends]; lappend ends $x2 } else { lset ends $track $x2 }

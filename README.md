@@ -48,8 +48,9 @@ core and top in SPICE, the controller in Icarus through d_cosim), in runs of
 `signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0` on the
 commit that closed the tuning range, and from the mismatch runs of calibrate
 (10 samples) and offset (30 samples) at tt. No figure comes from an extracted
-layout or from the model. The drawn core (layout/) is at the first cut's sizes
-and is not yet in the benches. The corners are tt (tt, 1.80 V, 27 C), slow
+layout or from the model. The drawn core (layout/) is at the current sizes
+and is signed off alone (doc/biquad_core_layout.rst), but it is not yet in
+the benches. The corners are tt (tt, 1.80 V, 27 C), slow
 (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 105 C, low R and C),
 hot_lowv (ss, 1.62 V, 105 C, high R and C) and cold_rclow (ss, 1.62 V, -40 C,
 low R and C). The calibrated codes were 17, 41, 4, 36 and 8.
