@@ -77,8 +77,12 @@ test: all layout
 	signoff run signoff/biquad_core.toml
 
 # Main job: calibration at the typical corner, with f0, Q and the final code
-calibrate: all
-	signoff sim signoff/biquad.toml calibrate --corner tt
+calibrate: all layout
+	@rm -rf build/calibrate
+	set -o pipefail; signoff sim signoff/biquad.toml calibrate --corner tt --samples 0 \
+	  --out build/calibrate | tee build/calibrate.log
+	@sed -n 's/^calibrate tt:.*code=\([0-9]*\).*f0_mhz=\([0-9.e+-]*\).*q=\([0-9.e+-]*\).*/f0 \2 MHz, Q \3, code \1/p' \
+	  build/calibrate.log | grep . || { echo 'calibrate: no figures'; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Crossings of the specified range, outside CI
@@ -87,7 +91,7 @@ calibrate: all
 # JOBS of them run at once. BENCHES and CORNERS (comma lists) rerun a subset,
 # after which doc/crossings.rst is written again from every log in
 # build/crossings.
-crossings: all
+crossings: all layout
 	$(TCLSH) scripts/crossings.tcl -jobs $(JOBS) \
 	  $(if $(BENCHES),-benches $(BENCHES)) $(if $(CORNERS),-corners $(CORNERS))
 

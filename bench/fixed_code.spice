@@ -1,7 +1,6 @@
 * ==============================================================================
 * fixed_code.spice  Static pins for runs at a fixed code
 * ==============================================================================
-.include $ROOT/netlist/biquad_core.spice
 .include $ROOT/netlist/biquad_top.spice
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 * whole_ip.spice  Whole IP with its controller, enabled at 0.76 us
 * ==============================================================================
 .include $ROOT/bench/biquad_sar_cosim.spice
-.include $ROOT/netlist/biquad_core.spice
 .include $ROOT/netlist/biquad_top.spice
 
 * ------------------------------------------------------------------------------

@@ -219,11 +219,12 @@ set ports(xd2) {vdd vdd vss vss vag vag bias bias2 ibias ib2 y1 a y2 vag
 # on each side, because a few tens of fF from a neighbour fill the notch.
 set quiet {c a b x1 xs1 x2 xs2}
 
-# The output ocal drives a clocked latch outside the core, and its kick
-# reaches the band-pass output through any coupling to the integrator nodes.
-# It takes the top track of the channel, next to its own drains and far from
-# the quiet tracks, with the vss track below it as a shield.
-set shielded {ocal vss}
+# The output ocal drives a clocked latch outside the core, and cal and done
+# pick up the clock edges of the mux and latch gates that they drive. Their
+# kicks reach the outputs through any coupling, so they take the top tracks
+# of the channel in this order, far from the quiet tracks, with the supply
+# tracks as shields between them and the rest.
+set shielded {ocal vss cal done vdd}
 
 set pins {vdd vss vag bias1 bias2 ib1 ib2 fin out_bp out_lp out_br ocal
           x1 xs1 x2 xs2 cal done}
