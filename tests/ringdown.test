@@ -69,6 +69,19 @@ test ringdown-2.1 {what comes before the start is ignored} -body {
     list [within [dict get $result f0] 2.0e6 0.002] [within [dict get $result q] 4.0 0.02]
 } -result {1 1}
 
+test ringdown-2.2 {feedthrough of the edge before the ring is ignored} -body {
+    set times [synthetic::grid 12e-6 1e-10]
+    set edge [synthetic::tone $times 200e6 0.05e-6 {}]
+    set ring [synthetic::bandpass_step $times 2.0e6 4.0 1e-6 0.0 1e-6]
+    set values {}
+    foreach time $times a $edge b $ring {
+        set burst [expr {$time >= 1e-6 && $time < 1.02e-6 ? $a : 0.0}]
+        lappend values [expr {$b + $burst}]
+    }
+    set result [ringdown::measure $times $values 1e-6]
+    list [within [dict get $result f0] 2.0e6 0.002] [within [dict get $result q] 4.0 0.02]
+} -result {1 1}
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
