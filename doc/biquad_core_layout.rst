@@ -12,8 +12,8 @@ The filter core biquad_core is drawn in Magic by layout/biquad_core.tcl from
 the PDK's device generators, and `make layout` writes
 build/layout/biquad_core.gds and its .mag. The layout is flat above the
 generated devices and holds both DVCCTAs, R1 to R3, the two parallel segments
-of the lead resistor, C1, C2 and the hold switches with their NOR gate and
-inverter.
+of the lead resistor, the capacitor array of C1 and C2 and the hold switches
+with their NOR gate and inverter.
 
 .. image:: biquad_core_layout.png
 
@@ -22,7 +22,8 @@ switches in the middle and DVCCTA2 on the right. The resistors and
 capacitors stand in a lower row. Every net runs on one metal3 track in the
 channel between the rows. The upper row reaches its tracks with metal2 from
 source, drain and body and with metal4 from the gates. The lower row reaches
-them with metal4. Pins are labelled on their tracks at the nearer side edge.
+them with metal4, and the inner columns of the capacitor array cross its
+upper dummy row in metal5. Pins are labelled on their tracks at the nearer side edge.
 The output ocal has the top track of the channel to itself, next to the
 drains that drive it, and the vss track runs directly below it (see 4.4).
 
@@ -39,8 +40,9 @@ Rule                        Value
 MOSFET fingers              at least 7 um on the 0.01 um grid, single below 14 um
 Resistor segments           at most 90 um, in series, joined in metal1
 Lead resistor               two 10.92 um segments of res_high_po_5p73 in parallel
-C1, C2                      3 x 3 units of 21.035 um each
+C1, C2                      8 units of 22.31 um each, one array (see 3)
 Device spacing              1.4 um between bounding boxes
+Dummy rows of the array     2.0 um from the inner units
 Channel tracks              0.5 um metal3 on a 1.0 um pitch
 ==========================  =====================================================
 
@@ -62,18 +64,19 @@ bench bench/core_notch.sp feeds the core from PTAT current sources at the
 currents of code 18 (bias1 and bias2 5.28 uA, ib1 5.71 uA, ib2 34.3 uA at
 27 C, each with 10 MOhm in parallel), drives fin through 1 kOhm and loads the
 outputs with 5 kOhm to mid-supply. The currents are those of the schematic
-top at tt. The results of that run on the layout at the current sizes are
-listed in the following table. The run took 43 s wall time.
+top at tt. The results of that run on the layout with the interleaved R1 and
+R2 and the common-centroid capacitor array are listed in the following table.
+The run took about 70 s wall time with two jobs.
 
 ===================  ===========================================  ============
 Check                Result                                       Met
 ===================  ===========================================  ============
 drc                  no violation, Magic full rules and KLayout   yes
-lvs                  170 devices and 18 ports match               yes
-pex                  5.29 pF of wiring capacitance                yes
-core_notch (tt)      31.9 dB, at least 20 dB                      yes
+lvs                  187 devices and 18 ports match               yes
+pex                  5.50 pF of wiring capacitance                yes
+core_notch (tt)      34.6 dB, at least 20 dB                      yes
 fault r1_on_x1       caught by LVS                                yes
-area                 144,298 um2 (924 um by 156 um)
+area                 149,635 um2 (924 um by 162 um)
 ===================  ===========================================  ============
 
 The row is held at tt only, as the specification's function_notch row is.
@@ -87,11 +90,11 @@ extracted one.
 ============  ===================  ===================  ====================
 Corner        Depth, extracted     Depth, schematic     f0, extracted
 ============  ===================  ===================  ====================
-tt            31.9 dB              35.2 dB              1.917 MHz
-slow          32.9 dB              42.5 dB              1.522 MHz
-fast          38.0 dB              32.9 dB              2.344 MHz
-hot_lowv      23.1 dB              27.2 dB              1.613 MHz
-cold_rclow    22.6 dB              21.7 dB              2.200 MHz
+tt            34.6 dB              35.2 dB              1.917 MHz
+slow          31.2 dB              42.5 dB              1.531 MHz
+fast          39.4 dB              32.9 dB              2.344 MHz
+hot_lowv      23.4 dB              27.2 dB              1.613 MHz
+cold_rclow    22.4 dB              21.7 dB              2.200 MHz
 ============  ===================  ===================  ====================
 
 The schematic core gives f0 = 2.018 MHz at tt and code 18. The extracted core
@@ -116,21 +119,46 @@ X and Z copies (XMXA, XMXB)         adjacent, with XMXC            interdigitate
 OTA tail mirror                     XMO2, XMO3 adjacent            XMO1, XMO2 ABBA
 OTA pair (XMO4, XMO5)               side by side, dummies          ABBA, dummies
 Fold mirror (XMOF1, XMOF2)          ABBA, dummies                  ABBA, dummies
-R1, R2                              side by side, dummies at the ends
+R1, R2                              interleaved ABBA, dummies at the ends
+C1, C2                              common centroid ABBAABBA, ring of dummies
 ==================================  =============================  =============================
 
-The following points of the matching plan are not drawn yet.
+R1 and R2 are split into two segments of 83.945 um each and drawn in one
+generated cell of six segments, in the order dummy, R2, R1, R1, R2, dummy.
+Every segment starts and ends at a contact head, so both resistors carry
+four heads. The segments of R1 are joined straight across their far heads,
+and those of R2 by a metal1 loop below the far heads of R1. The vag ends of
+both resistors and the two dummies are joined in metal1 above the near heads
+and reach the vag track with one strap. The dummies are shorted by metal1
+over their bodies.
 
-- R1 and R2 are two segments each, side by side, and not interleaved.
-- C1 and C2 are two separate arrays of nine units, not one common-centroid
-  array with a ring of dummies.
+C1 and C2 are eight units each of 22.31 um by 22.31 um, which gives
+3981.9 um2 against the 3981.6 um2 of the schematic. The units stand in
+columns of two, in the order C1 C2 C2 C1 C1 C2 C2 C1, so both capacitors have
+their centroid at the middle of the array. A dummy column at each end and a
+dummy row above and below form a ring of 24 dummy units, 10 by 4 units in
+all. The dummies have their plates shorted and are tied to vss. Every inner
+column has its own straps for the top and bottom plate, which cross the upper
+dummy row in metal5 and land above it in metal4. A via4 on a top plate would
+cut its MIM contact, so the straps first step aside into the gap below the
+dummy row. The dummy rows stand further off than the generator's own row
+pitch, because the metal4 stubs of both rows reach into that gap. LVS merges
+the units of each capacitor by area and drops the shorted dummies.
+
+The following points of the matching plan are not drawn.
+
 - R3 stands at the right end of the lower row and not next to R1 and R2,
-  because its node x2 must stay short.
+  because its node x2 must stay short (see 4.2). It has the width and
+  orientation of R1 and R2.
+- The lead resistor is res_high_po_5p73 in the schematic, so it cannot share
+  the width of R1 and R2. It stands next to the capacitor array, where the
+  node lead is short.
 
 At the first cut's sizes the fold mirror of DVCCTA2 left only 23 to 25 dB of
 notch at code 18 when drawn ABBA, and it was kept apart. At the current sizes
-(103.68/1 um, units of six 8.64 um fingers) ABBA gives 31.9 dB against
-32.9 dB drawn apart, for 3.1 % more area, and ABBA is drawn.
+(103.68/1 um, units of six 8.64 um fingers), in the layout before cal and
+done were shielded, ABBA gave 31.9 dB against 32.9 dB drawn apart, for 3.1 %
+more area, and ABBA is drawn.
 
 4 Layout effects
 ----------------

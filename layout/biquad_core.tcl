@@ -191,6 +191,8 @@ set core {
 # ------------------------------------------------------------------------------
 # Units in their order along the row, D for a dummy. Pairs whose halves would
 # fall under the 7 um finger are drawn whole, side by side between dummies.
+# Resistors are split into equal segments in one generated cell, and
+# capacitors into columns of equal units inside a ring of dummy units.
 set patterns {
     xd1   {D XMD3 XMD4 D}
     xd1   {D XMD5 XMD6 D}
@@ -206,7 +208,8 @@ set patterns {
     xd2   {XMO1 XMO2 XMO2 XMO1}
     xd2   {D XMO4 XMO5 XMO5 XMO4 D}
     xd2   {D XMOF1 XMOF2 XMOF2 XMOF1 D}
-    core  {D XR2 XR1 D}
+    core  {D XR2 XR1 XR1 XR2 D}
+    core  {XC1 XC2 XC2 XC1 XC1 XC2 XC2 XC1}
 }
 
 # Subcircuit ports of each DVCCTA, as biquad_core connects them
@@ -236,9 +239,12 @@ set pins {vdd vss vag bias1 bias2 ib1 ib2 fin out_bp out_lp out_br ocal
 # which the schematic does not hold, so segments are as long as the row allows.
 # Fingers of a wide device stay at 7 um or more, inside the widest bin of the
 # kit's models, so the device keeps the model parameters of its schematic.
+# The dummy rows of a capacitor array stand 2 um off its columns, because the
+# generator's metal4 stubs reach 0.6 um past every row end.
 set finger_min    7.0
 set segment_max  90.0
-set cap_units     3
+set cap_rows      2
+set ring_gap      2.0
 set device_gap    1.4
 set track_pitch   1.0
 set track_width   0.5
@@ -272,6 +278,12 @@ proc via1_pad {x y} {
     paint_at metal1 $x $y 52 64
     paint_at metal2 $x $y 52 64
     paint_at via1 $x $y 52 52
+}
+
+proc via4_pad {x y} {
+    paint_at metal4 $x $y 236 236
+    paint_at metal5 $x $y 320 320
+    paint_at via4 $x $y 236 236
 }
 
 proc body_pad {x y} {
@@ -502,6 +514,206 @@ proc cap_terminals {geometry nets facing} {
     return [list $straps {}]
 }
 
+# Segments of an interleaved group start and end on the near side. Adjacent
+# segments of one resistor are joined straight across their far heads, and
+# others by a metal1 loop below the far heads, one level for each such join.
+# Dummies are shorted by metal1 over the body and tied to the common end.
+proc res_array_terminals {geometry pattern netmap facing} {
+    if {$facing ne "up"} { error "interleaved resistors face up only" }
+    set heads {}
+    foreach r [dict get $geometry xpolycontact] {
+        lappend heads [list {*}[center $r] {*}$r]
+    }
+    set columns [lsort -integer -unique [lmap h $heads {lindex $h 0}]]
+    if {[llength $columns] != [llength $pattern]} { error "segments do not match [join $pattern]" }
+    for {set k 0} {$k < [llength $columns]} {incr k} {
+        set ends [lsort -integer -index 1 [lsearch -all -inline -index 0 $heads [lindex $columns $k]]]
+        set near($k) [lindex $ends end]
+        set far($k) [lindex $ends 0]
+        set xcolumn($k) [lindex $columns $k]
+    }
+    set bottom [lindex $far(0) 3]
+
+    set straps {}
+    set wiring {}
+    set joins {}
+    set common [lindex [dict get $netmap [lindex [lsearch -all -inline -not $pattern D] 0]] end]
+    set tied [lsearch -all $pattern D]
+    foreach k $tied {
+        lassign $far($k) x yf
+        lassign $near($k) x yn
+        lappend wiring [list rect metal1 [expr {$x - 30}] $yf [expr {$x + 30}] $yn]
+    }
+    dict for {token nets} $netmap {
+        set ks [lsearch -all $pattern $token]
+        if {[llength $ks] != 2} { error "$token needs exactly two segments" }
+        lassign $ks ka kb
+        lappend straps {*}[res_strap wiring [lindex $nets 0] {*}[lrange $near($ka) 0 1] up]
+        if {[lindex $nets end] eq $common} {
+            lappend tied $kb
+        } else {
+            lappend straps {*}[res_strap wiring [lindex $nets end] {*}[lrange $near($kb) 0 1] up]
+        }
+        lappend joins [list [expr {$kb - $ka}] $ka $kb]
+    }
+
+    # Ends on the common net and dummies joined above the near heads
+    set tied [lsort -integer $tied]
+    set top [expr {[lindex $near(0) 5] + 70}]
+    lappend wiring [list rect metal1 [expr {$xcolumn([lindex $tied 0]) - 30}] $top \
+                                     [expr {$xcolumn([lindex $tied end]) + 30}] [expr {$top + 60}]]
+    foreach k $tied {
+        lassign $near($k) x y
+        lappend wiring [list rect metal1 [expr {$x - 30}] $y [expr {$x + 30}] [expr {$top + 60}]]
+    }
+    set k [lindex $tied [expr {[llength $tied] / 2}]]
+    lappend straps {*}[res_strap wiring $common {*}[lrange $near($k) 0 1] up]
+
+    set level 0
+    foreach join [lsort -integer -index 0 $joins] {
+        lassign $join span ka kb
+        lassign $far($ka) xa ya
+        lassign $far($kb) xb yb
+        if {$span == 1} {
+            lappend wiring [list rect metal1 $xa [expr {$ya - 40}] $xb [expr {$ya + 40}]]
+            continue
+        }
+        set top [expr {$bottom - 70 - 130 * $level}]
+        incr level
+        lappend wiring [list rect metal1 [expr {$xa - 30}] [expr {$top - 60}] [expr {$xb + 30}] $top]
+        lappend wiring [list rect metal1 [expr {$xa - 30}] [expr {$top - 60}] [expr {$xa + 30}] $ya]
+        lappend wiring [list rect metal1 [expr {$xb - 30}] [expr {$top - 60}] [expr {$xb + 30}] $yb]
+    }
+    return [list $straps $wiring]
+}
+
+# ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+# Columns of equal units in the order of the pattern, a dummy column at each
+# end and a dummy row above and below, drawn as three generated cells. Every
+# dummy has its plates shorted in metal4 and is tied to vss. The straps of
+# the inner columns cross the upper dummy row in metal5. Returns the bounding
+# box, the straps, the wiring and the member cells with their offsets.
+proc cap_array {name model side pattern netmap} {
+    global cap_rows ring_gap
+    set count [expr {[llength $pattern] + 2}]
+    set parts [dict create \
+        $name         [list w $side l $side nx $count ny $cap_rows] \
+        ${name}_upper [list w $side l $side nx $count ny 1] \
+        ${name}_lower [list w $side l $side nx $count ny 1]]
+    set gap [grid $ring_gap]
+
+    # Rows stacked by their metal3 edges
+    set members {}
+    set all {}
+    set units {}
+    set ty 0
+    foreach part [list $name ${name}_upper ${name}_lower] {
+        lassign [generate $part $model [dict get $parts $part]] geometry local
+        lassign [bounds [dict get $geometry metal3]] mx1 my1 mx2 my2
+        if {$part eq $name} {
+            set inner_bottom $my1
+            set inner_top $my2
+            set ty 0
+        } elseif {$part eq "${name}_upper"} {
+            set ty [expr {$inner_top + $gap - $my1}]
+        } else {
+            set ty [expr {$inner_bottom - $gap - $my2}]
+        }
+        lappend members [list $part 0 $ty {*}[lrange $local 0 1]]
+        lassign $local lx1 ly1 lx2 ly2
+        lappend all [list $lx1 [expr {$ly1 + $ty}] $lx2 [expr {$ly2 + $ty}]]
+
+        # Units as {contact via3}, by column from the left, then by row upwards
+        set contacts [lmap r [dict get $geometry mimcapcontact] {
+            lassign $r x1 y1 x2 y2
+            list $x1 [expr {$y1 + $ty}] $x2 [expr {$y2 + $ty}]
+        }]
+        set vias [lmap r [dict get $geometry via3] {
+            lassign $r x1 y1 x2 y2
+            list $x1 [expr {$y1 + $ty}] $x2 [expr {$y2 + $ty}]
+        }]
+        set xs [lsort -integer -unique [lmap r $contacts {lindex $r 0}]]
+        set list {}
+        foreach x $xs {
+            set column {}
+            foreach c [lsort -integer -index 1 [lsearch -all -inline -index 0 $contacts $x]] {
+                set beside [lmap v $vias {
+                    if {[lindex $v 0] < [lindex $c 2] || [lindex $v 1] > [lindex $c 3] ||
+                        [lindex $v 3] < [lindex $c 1]} continue
+                    set v
+                }]
+                lappend column [list $c [lindex [lsort -integer -index 0 $beside] 0]]
+            }
+            lappend list $column
+        }
+        dict set units $part $list
+    }
+    set local [bounds $all]
+
+    # Dummy plates shorted and chained along the ring rows
+    set wiring {}
+    foreach part [list ${name}_upper ${name}_lower] {
+        set row [dict get $units $part]
+        for {set k 0} {$k < $count} {incr k} {
+            lassign [lindex $row $k 0] contact via
+            lassign $contact cx1 cy1 cx2 cy2
+            lassign $via vx1 vy1 vx2 vy2
+            set y [expr {($cy1 + $cy2) / 2}]
+            set reach [expr {$vx2 + 20}]
+            if {$k < $count - 1} { set reach [expr {[lindex [lindex $row [expr {$k + 1}] 0 0] 0] + 20}] }
+            lappend wiring [list rect metal4 [expr {$cx2 - 20}] [expr {$y - 60}] $reach [expr {$y + 60}]]
+        }
+    }
+    set inner [dict get $units $name]
+    foreach k [list 0 [expr {$count - 1}]] {
+        set column [lindex $inner $k]
+        lassign [lindex $column end] contact via
+        lassign $contact cx1 cy1 cx2 cy2
+        lassign $via vx1 vy1 vx2 vy2
+        set y [expr {($cy1 + $cy2) / 2}]
+        lappend wiring [list rect metal4 [expr {$cx2 - 20}] [expr {$y - 60}] [expr {$vx2 + 20}] [expr {$y + 60}]]
+
+        # Dummy column joined to both dummy rows across the gap
+        set x [expr {($cx1 + $cx2) / 2}]
+        set upper [lindex [dict get $units ${name}_upper] $k 0 0]
+        set lower [lindex [dict get $units ${name}_lower] $k 0 0]
+        set first [lindex $column 0 0]
+        lappend wiring [list rect metal4 [expr {$x - 52}] [expr {$cy2 - 20}] [expr {$x + 52}] [expr {[lindex $upper 1] + 20}]]
+        lappend wiring [list rect metal4 [expr {$x - 52}] [expr {[lindex $lower 3] - 20}] [expr {$x + 52}] [expr {[lindex $first 1] + 20}]]
+    }
+
+    # Ring to vss from both upper corners
+    set straps {}
+    foreach k [list 0 [expr {$count - 1}]] {
+        lassign [lindex [dict get $units ${name}_upper] $k 0 0] cx1 cy1 cx2 cy2
+        lappend straps [list vss m4 [expr {($cx1 + $cx2) / 2}] [expr {$cy2 - 40}] 80]
+    }
+
+    # Inner columns over the upper dummy row in metal5. A via4 on a top plate
+    # would cut its MIM contact, so each column steps aside from the stubs of
+    # its top unit into the gap below the dummy row before it rises.
+    set rise [expr {$inner_top + $gap / 2}]
+    set landing [expr {[lindex [dict get $units ${name}_upper] 0 0 0 3] + 420}]
+    for {set k 1} {$k < $count - 1} {incr k} {
+        lassign [lindex $inner $k end] contact via
+        set nets [dict get $netmap [lindex $pattern [expr {$k - 1}]]]
+        foreach stub [list [expr {([lindex $contact 0] + [lindex $contact 2]) / 2}] \
+                           [expr {([lindex $via 0] + [lindex $via 2]) / 2}]] \
+                step {600 -600} net $nets {
+            set x [expr {$stub + $step}]
+            lappend wiring [list rect metal4 [expr {min($stub, $x) - 52}] [expr {$inner_top + 20}] \
+                                             [expr {max($stub, $x) + 52}] [expr {$inner_top + 120}]]
+            lappend wiring [list via4 $x $rise]
+            lappend wiring [list rect metal5 [expr {$x - 160}] $rise [expr {$x + 160}] $landing]
+            lappend wiring [list via4 $x $landing]
+            lappend straps [list $net m4 $x $landing 80]
+        }
+    }
+    return [list $local $straps $wiring $members]
+}
+
 # ------------------------------------------------------------------------------
 # Device list
 # ------------------------------------------------------------------------------
@@ -525,8 +737,9 @@ foreach {name model nets size1 size2} $core {
 
 # Upper row: the transistors of DVCCTA1, the hold switches, DVCCTA2, each
 # DVCCTA with its X stage at the outer end, next to the pins.
-# Lower row from the left: R2, R1, the resistors of DVCCTA1, C1, C2 and the
-# lead resistor; from the right edge inwards: R3 and the resistors of DVCCTA2.
+# Lower row from the left: R1 and R2 interleaved, the resistors of DVCCTA1,
+# the array of C1 and C2 and the lead resistor; from the right edge inwards:
+# R3 and the resistors of DVCCTA2.
 # The X nodes are kept short this way, because their load adds to the loop
 # delay that the lead resistor cancels.
 set x_stage {XMXA1 XMXA2 XMXA3 XMXA4 XMD5 XMD6 XRXA1 XRXA2}
@@ -573,6 +786,11 @@ proc arrange {list owner} {
             continue
         }
         set prefix [expr {$owner eq "core" ? "" : "${owner}_"}]
+        if {[regexp {^(res|cap)} [lindex $device 1]]} {
+            lappend out [array_device $list $pattern $prefix $owner]
+            foreach token $pattern { lappend done $prefix$token }
+            continue
+        }
         set units {}
         foreach token $pattern {
             if {$token eq "D"} { lappend units D; continue }
@@ -606,6 +824,31 @@ proc arrange {list owner} {
         lappend out {*}$units
     }
     return $out
+}
+
+# Resistors and capacitors named in a pattern become one array: a resistor
+# named k times is k equal segments in series, a capacitor named k times is
+# k columns of equal units. Nets hold the pattern and each member's nets.
+proc array_device {list pattern prefix owner} {
+    global cap_rows
+    set netmap {}
+    set unit {}
+    foreach token [lsort -unique $pattern] {
+        if {$token eq "D"} continue
+        lassign [lsearch -inline -index 0 $list $prefix$token] full model nets size1 size2
+        if {$full eq ""} { error "pattern of $owner names $token outside its row" }
+        set count [llength [lsearch -all $pattern $token]]
+        if {[string match res* $model]} {
+            lappend unit [expr {[grid [expr {double($size1) / $count}]] / 200.0}]
+        } else {
+            set side [expr {sqrt($size1 * $size2 / ($count * $cap_rows))}]
+            lappend unit [expr {[grid $side] / 200.0}]
+        }
+        dict set netmap $token $nets
+    }
+    if {[llength [lsort -unique $unit]] != 1} { error "units of [join $pattern] differ: $unit" }
+    set name [join [dict keys $netmap] _]
+    return [list $name $model [list $pattern $netmap] [lindex $unit 0] array $owner]
 }
 
 set dummies 0
@@ -647,21 +890,33 @@ foreach row {upper lower right} {
                 set parameters [list w $w l $size2 nf $nf topc 1 botc 0]
             }
             res* {
-                set count [expr {max(1, int(ceil($size1 / $segment_max - 1e-9)))}]
-                set l [expr {[grid [expr {double($size1) / $count}]] / 200.0}]
+                if {$size2 eq "array"} {
+                    set count [llength [lindex $nets 0]]
+                    set l $size1
+                } else {
+                    set count [expr {max(1, int(ceil($size1 / $segment_max - 1e-9)))}]
+                    set l [expr {[grid [expr {double($size1) / $count}]] / 200.0}]
+                }
                 set parameters [list l $l nx $count]
             }
             cap* {
-                set units [expr {$row eq "upper" ? 1 : $cap_units}]
-                set w [expr {[grid [expr {double($size1) / $units}]] / 200.0}]
-                set l [expr {[grid [expr {double($size2) / $units}]] / 200.0}]
-                set parameters [list w $w l $l nx $units ny $units]
+                if {$size2 eq "array"} {
+                    dict set placed $name [list $row {*}[cap_array $name $model $size1 {*}$nets]]
+                    continue
+                }
+                set parameters [list w $size1 l $size2 nx 1 ny 1]
             }
         }
         lassign [generate $name $model $parameters] geometry local
         switch -glob $model {
             *fet* { set terminals [mos_terminals $geometry $local $nets] }
-            res*  { set terminals [res_terminals $geometry $nets $facing] }
+            res*  {
+                if {$size2 eq "array"} {
+                    set terminals [res_array_terminals $geometry {*}$nets $facing]
+                } else {
+                    set terminals [res_terminals $geometry $nets $facing]
+                }
+            }
             cap*  { set terminals [cap_terminals $geometry $nets $facing] }
         }
         dict set placed $name [list $row $local {*}$terminals]
@@ -785,19 +1040,25 @@ set pitch [grid $track_pitch]
 set half [expr {[grid $track_width] / 2}]
 set upper_base 0
 set channel_top [expr {$upper_base - 400}]
-set lower_base [expr {$channel_top - ([llength $ends] - 1) * $pitch - 400}]
+# The lower row stands 2.5 um below the last track, so the via4 landings of
+# the capacitor array stay clear of straps that end on that track.
+set lower_base [expr {$channel_top - ([llength $ends] - 1) * $pitch - 500}]
 
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
 dict for {name record} $placed {
-    lassign $record row local straps wiring
+    lassign $record row local straps wiring members
     lassign $local lx1 ly1 lx2 ly2
     set dx [dict get $offsets $name]
     set dy [expr {$row eq "upper" ? $upper_base - $ly1 : $lower_base - $ly2}]
-    select cell $name
-    move to [expr {$lx1 + $dx}] [expr {$ly1 + $dy}]
-    select clear
+    if {![llength $members]} { set members [list [list $name 0 0 $lx1 $ly1]] }
+    foreach member $members {
+        lassign $member instance tx ty mx my
+        select cell $instance
+        move to [expr {$mx + $tx + $dx}] [expr {$my + $ty + $dy}]
+        select clear
+    }
 
     foreach item $wiring {
         set args [lassign $item kind]
@@ -807,6 +1068,7 @@ dict for {name record} $placed {
                 paint_rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
             }
             via1  { via1_pad  [expr {[lindex $args 0] + $dx}] [expr {[lindex $args 1] + $dy}] }
+            via4  { via4_pad  [expr {[lindex $args 0] + $dx}] [expr {[lindex $args 1] + $dy}] }
             body  { body_pad  [expr {[lindex $args 0] + $dx}] [expr {[lindex $args 1] + $dy}] }
             stack { stack_pad [expr {[lindex $args 0] + $dx}] [expr {[lindex $args 1] + $dy}] }
         }
