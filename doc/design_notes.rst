@@ -11,9 +11,10 @@ Design notes
 Each note gives a failure met while designing, its cause and the fix now in
 the design. Every figure comes from the schematic netlists at the named
 corner. Notes 1.14 and 1.20 come from the calibrate testbench of
-signoff/biquad.toml. The other figures come from block testbenches used while
-the blocks were designed, which are not part of the project and are not run
-by CI.
+signoff/biquad.toml, and notes 1.31 to 1.33 from the testbenches and runs
+that they name. The other figures come from block testbenches used while the
+blocks were designed, which are not part of the project and are not run by
+CI.
 
 1.1 PMOS threshold
    The normal-VT PMOS (pfet_01v8) needs 1.1 to 1.4 V of gate drive at
@@ -208,6 +209,57 @@ by CI.
    tt). Its degeneration resistors are 12 um, which gives 0.43 uA while
    keeping the mirror pole above 200 MHz.
 
+1.31 X loop margins at hot ff with high R and C
+   At ff, 105 C with high R and C the X loops kept only 44.2 to 45.9 deg
+   (stability testbench at ff_1v62_105_rchigh and ff_1v98_105_rchigh,
+   schematic). X2 was the weaker loop at 1.62 V and X1 at 1.98 V. Against the
+   same crossings at -40 C the loop gain at a given frequency was within 1 dB,
+   but X2 lagged 12 deg more at 100 MHz. The PTAT bias runs the pairs, mirrors
+   and X stages at about 1.6 times the current with nearly the same gm, so
+   their capacitances grow and the non-dominant poles at the load mirror and
+   at the x node fall towards the crossover. High R lowers the x-node poles
+   further (R3 on x2, R2 on x1). In X1 the pole of x1, R2 on the gate of MD6,
+   lies near 30 MHz, at the crossover itself. CD1 of DVCCTA2 is 200 fF (10/10
+   um, was 8.51/8.51 um), and the tails of DDA1 carry 0.75 of their former
+   current (note 1.33), so both crossovers move down by about a quarter. The
+   worst margins over the five corners and the 16 crossings are 50.8 deg (X1,
+   ff_1v98_105_rchigh) and 50.6 deg (X2, ff_1v62_105_rchigh), from the
+   stability testbench at the five corners and those two crossings and from
+   the same deck at the other crossings. A 72 fF capacitor on the drive node
+   of DDA1 gave 58 deg on X1 but added a device to the cell (note 2.12), so it
+   was not kept. The slower loops add about 0.4 ns to the filter loop, which
+   raises Q after calibration by 0.05 to 0.11 at the five corners (3.97 at tt,
+   4.43 at cold_rclow) and lowers the notch at tt from 37.1 to 31.6 dB
+   (calibrate and notch testbenches). A longer lead at C2 would take the added
+   delay back out.
+
+1.32 Start-up overshoot of vag
+   At ff, 1.98 V, -40 C with low R and C the start-up took 3.12 us, and vag
+   settled last (startup testbench at ff_1v98_m40_rclow, schematic). ib_vag
+   arrives about 0.3 us after en, when the divider tap already stands at 0.93
+   V, so the first stage drives g to vss and the output devices charge vag at
+   about 2 mA. The follower's bias of 2.5 uA needed about 0.1 us to pull fo
+   back up over the four output gates, vag overshot to 1.19 V, and the 8.7 uA
+   of the sinks took 2.7 us to bring it back. MFB1 is 16/1 um, two load units,
+   so fo turns the outputs off in half the time. The start-up at that crossing
+   is 1.54 us, now settled by ib2. Sinks 1.5 times wider gave 2.16 us, and
+   widening MF1 with MFB1 gave nothing more. The buffer's worst margin rose
+   from 45.5 to 50.8 deg, because the pole at fo moved up.
+
+1.33 Q under mismatch
+   With 10 mismatch samples at tt, Q after calibration spread from 3.39 to
+   4.42 (calibrate testbench, schematic). Runs with the mismatch of one cell
+   or one group of devices set to zero traced most of it to the tails of DDA1
+   (AC run at code 17). The gain of X1 is the ratio of the gm of the Y and X
+   pairs, each set by its own tail, and X1 sets the damping, so the 4/1 um
+   tails moved Q by up to 18 %. The tails are 6/4 um, six times the area, and
+   carry 1.84 uA at tt (was 2.42 uA). Q now spreads from 3.66 to 4.29 around
+   3.97 (calibrate testbench, 10 samples, schematic). Tails of 8/2 um ran 60 %
+   more current, because the 8/1 um bias diode has a higher threshold at its
+   shorter length, and cut the X1 margin to 37.5 deg at ss, 1.98 V, 105 C,
+   high R and C. Tails of 8/4 um held the current and gave 3.60 to 4.21 with
+   45.9 deg on X1 (AC runs at code 17 and stability deck).
+
 2 Testbenches
 -------------
 
@@ -263,45 +315,46 @@ by CI.
    en rose at a falling edge of clk_ref, which gave 28.75 us. It rises 10 ns
    after a rising edge, and the calibration time is 28.99 us.
 
+2.12 Order of mismatch draws
+   ngspice draws the mismatch of each device in netlist order, so a device
+   added to a cell redraws every device placed after it, and the samples
+   before and after such a change are different parts. A change of size
+   keeps the draws. q_mismatch figures are compared only across changes of
+   size.
+
 3 Open points
 -------------
 
 These points were seen at the schematic level and are not covered by a row
-yet. Point 3.1 comes from the calibrate testbench with 10 mismatch samples,
-the others from the block testbenches named in section 1. They stay open for the next design pass.
+yet. They come from the block testbenches named in section 1 and stay open
+for the next design pass.
 
-3.1 Q under mismatch
-   In the calibrate run with 10 mismatch samples at tt, Q after calibration
-   spread from 3.75 to 4.64. The lead of the 800 Ohm resistor at C2 sits on a
-   sharp optimum, so the loop's net delay, and with it Q and the notch, moves
-   with mismatch.
-
-3.2 Loop delay against its budget
+3.1 Loop delay against its budget
    The raw excess delay of the two-integrator loop is 6.2 to 7.2 ns against
    the 3 ns budget. The lead at C2 cancels it at the corners, but not its
    spread.
 
-3.3 Cascode headroom at the fast corner
+3.2 Cascode headroom at the fast corner
    With vag raised by 60 mV at ff, 1.98 V, 105 C, the Z-side PMOS cascode of
    DVCCTA2 keeps 24 mV beyond saturation. The headroom rule is met at the slow
    corner, where it is set.
 
-3.4 vag buffer
+3.3 vag buffer
    The buffer needs 120 pF of MIM decoupling (about 60,000 um2) to stay under
    300 Ohm up to 10 MHz at 25 uA. Its offset under mismatch is 3.8 mV sigma
    (10 samples), and at the fast corner the disabled output leaks about
    2.9 uA, which holds vag near 60 mV while en is low.
 
-3.5 DAC supply current
+3.4 DAC supply current
    I_B2 flows twice in the DAC, once in its PMOS diode and once as ib2, so the
    DAC's own overhead is about I_B2 (42 uA at code 31) against 20 uA planned
    for the DAC and the bias together. Supply power still meets its row.
 
-3.6 Latch at the fast corner
+3.5 Latch at the fast corner
    The latch resolves 0.2 mV at ff, 1.98 V, 105 C, and decisions of 0.1 mV
    fail there.
 
-3.7 Schematic sources
+3.6 Schematic sources
    The first drafts of the leaf schematics were written out by scratch
    scripts in the labels-only style. The schematics are the sources now and
    are edited directly, and the scripts are not part of the project.

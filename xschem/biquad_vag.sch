@@ -201,12 +201,13 @@ C {lab_pin.sym} 540 1840 0 1 {name=l116 lab=h}
 T {cascode unit, holds h at d for the mirror} 630 1810 0 0 0.2 0.2 {}
 T {Follower and output
 ------------------------------------} -60 2020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MFB1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MFB1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l117 lab=fo}
 C {lab_pin.sym} -20 2200 0 0 {name=l118 lab=d}
 C {lab_pin.sym} 20 2170 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 20 2200 0 1 {name=l120 lab=vdd}
-T {follower bias, one load unit} 110 2170 0 0 0.2 0.2 {}
+T {follower bias, two load units, so fo
+turns the outputs off fast at start-up} 110 2164.8 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2200 0 0 {name=MF1 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 2230 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 500 2200 0 0 {name=l122 lab=g}

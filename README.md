@@ -46,7 +46,8 @@ calibration.
 Every figure below comes from the schematic netlists (leaf cells from xschem,
 core and top in SPICE, the controller in Icarus through d_cosim), in runs of
 `signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0` on the
-commit that closed the tuning range, and from the mismatch runs of calibrate
+commit that mended the X loop margins, the start-up of vag and Q under
+mismatch (design notes 1.31 to 1.33), and from the mismatch runs of calibrate
 (10 samples) and offset (30 samples) at tt. No figure comes from an extracted
 layout or from the model. The drawn core (layout/) is at the first cut's sizes
 and is not yet in the benches. The corners are tt (tt, 1.80 V, 27 C), slow
@@ -59,29 +60,30 @@ table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.08 % | 0.60 % | 0.09 % | 0.31 % | 0.30 % | calibrate (schematic; the row asks for the extracted core) |
+| f0_cal, f0 error after calibration | at most 3 % | 0.30 % | 0.45 % | 0.22 % | 0.52 % | 0.45 % | calibrate (schematic; the row asks for the extracted core) |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
-| q_cal | 3.4 to 4.6 | 3.89 | 3.92 | 4.11 | 4.01 | 4.31 | calibrate |
+| q_cal | 3.4 to 4.6 | 3.97 | 4.02 | 4.17 | 4.12 | 4.43 | calibrate |
 | lp_offset, sigma of 30 samples | at most 0.5 uA | 0.43 uA | | | | | offset |
-| f0_mismatch, worst of 10 samples | at most 4 % | 1.29 % | | | | | calibrate |
-| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.39 to 4.42, not met | | | | | calibrate |
-| thd_bp | at most 2 % | 0.26 % | 0.19 % | 0.40 % | 0.39 % | 1.30 % | thd |
+| f0_mismatch, worst of 10 samples | at most 4 % | 1.44 % | | | | | calibrate |
+| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.66 to 4.29 | | | | | calibrate |
+| thd_bp | at most 2 % | 0.28 % | 0.21 % | 0.42 % | 0.43 % | 1.39 % | thd |
 | power | at most 0.7 mW | 0.60 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
-| function_notch | at least 20 dB | 37.1 dB | | | | | notch |
-| stability, worst phase margin | at least 45 deg | 52.3 deg | 54.7 deg | 50.3 deg | 46.7 deg | 59.9 deg | stability |
-| startup | at most 3 us | 1.87 us | 2.44 us | 1.72 us | 1.70 us | 2.37 us | startup |
-| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 25.9 % | 41.9 % | 9.3 % | 38.0 % | 18.0 % | tuning |
-| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 38.0 % | 10.4 % | 68.1 % | 15.2 % | 54.9 % | tuning |
+| function_notch | at least 20 dB | 31.6 dB | | | | | notch |
+| stability, worst phase margin | at least 45 deg | 57.3 deg | 56.6 deg | 54.7 deg | 52.4 deg | 63.7 deg | stability |
+| startup | at most 3 us | 1.87 us | 2.44 us | 1.42 us | 1.70 us | 2.37 us | startup |
+| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 26.0 % | 41.5 % | 10.2 % | 38.2 % | 16.6 % | tuning |
+| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 37.9 % | 10.8 % | 67.3 % | 14.2 % | 56.1 % | tuning |
 | tuning_monotonic (project) | 1 | 1 | 1 | 1 | 1 | 1 | tuning |
 | model_f0, notch_depth, logic_bench, logic_setup, logic_hold, logic_route | | | | | | | not built |
 | logic_reset | 0 | 0 | | | | | sar_reset (Icarus) |
 
-The thd, stability and startup figures at slow and cold_rclow (stability,
-startup) come from the run before the last change to OTA2's fold mirror
-degeneration, which moved the tt figures by less than 0.1 % and 0.1 deg. The
-crossings of the range are recorded in doc/crossings.rst (schematic core),
-where three crossings miss a row, as signoff/pending says.
+The crossings of the range are recorded in doc/crossings.rst (schematic
+core), generated on commit 7d8d115, where three crossings miss a row. After
+the changes of notes 1.31 and 1.32 those three crossings meet their rows on
+the schematic: 50.6 deg at ff_1v62_105_rchigh, 50.8 deg at
+ff_1v98_105_rchigh and 1.54 us at ff_1v98_m40_rclow. The table itself has
+not been generated again, as signoff/pending says.
 
 ## 3 Pins
 
