@@ -23,8 +23,8 @@ set dvccta1 {
     XRB5       res_high_po_0p69  {vss ncasc_src}                        508.46  -
     XRB6       res_high_po_0p69  {pcasc_src vdd}                        340     -
     XMB9       pfet_01v8_lvt     {pcasc pcasc pcasc_src vdd}            4       0.5
-    XMD1       nfet_01v8         {tail1 bias vss vss}                   4       1
-    XMD2       nfet_01v8         {tail2 bias vss vss}                   4       1
+    XMD1       nfet_01v8         {tail1 bias vss vss}                   6       4
+    XMD2       nfet_01v8         {tail2 bias vss vss}                   6       4
     XMD3       nfet_01v8_lvt     {drive y1 tail1 vss}                   8       1
     XMD4       nfet_01v8_lvt     {mirror y2 tail1 vss}                  8       1
     XMD5       nfet_01v8_lvt     {drive vag tail2 vss}                  8       1
@@ -119,7 +119,7 @@ set dvccta2 {
     XMD7       pfet_01v8_lvt     {mirror mirror load1_src vdd}          8       0.5
     XRD2       res_high_po_0p69  {load2_src vdd}                        41.35   -
     XMD8       pfet_01v8_lvt     {drive mirror load2_src vdd}           8       0.5
-    XCD1       cap_mim_m3_1      {drive vdd}                            8.51    8.51
+    XCD1       cap_mim_m3_1      {drive vdd}                            10      10
     XRXA1      res_high_po_0p69  {xp_src vdd}                           20.675  -
     XMXA1      pfet_01v8_lvt     {xp_mid drive xp_src vdd}              16      1
     XMXA2      pfet_01v8_lvt     {x pcasc xp_mid vdd}                   12      0.35

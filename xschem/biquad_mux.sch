@@ -70,10 +70,10 @@ C {lab_pin.sym} 500 430 0 1 {name=l33 lab=drive}
 C {lab_pin.sym} 500 490 0 1 {name=l34 lab=tap}
 C {lab_pin.sym} 480 460 0 1 {name=l35 lab=vss}
 T {430 kOhm, 43 times R2, 2 uA peak from vag} 570 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 460 0 0 {name=C1 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 460 0 0 {name=C1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l36 lab=drive}
 C {lab_pin.sym} 800 490 0 1 {name=l37 lab=tap}
-T {lead capacitor, about 120 fF at 0.25 deg per fF, nulls the lags of the latch load, OTA1 and X1 at tt} 870 490 0 0 0.2 0.2 {}
+T {lead capacitor, about 160 fF, nulls the lags of the latch load, OTA1, X1 and the drawn core's wiring} 870 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 660 0 0 {name=R2 L=9.08 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 630 0 1 {name=l38 lab=tap}
 C {lab_pin.sym} 500 690 0 1 {name=l39 lab=vag}
