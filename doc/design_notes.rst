@@ -260,6 +260,30 @@ CI.
    high R and C. Tails of 8/4 um held the current and gave 3.60 to 4.21 with
    45.9 deg on X1 (AC runs at code 17 and stability deck).
 
+1.34 Clock edges on the pin tracks
+   With the drawn core in the filter, the calibrate testbench at tt read f0
+   as 2.58 MHz and Q as 26.7 after a lock at code 25 (extracted core, first
+   channel order). The band-pass current carried a spike of about 15 nA at
+   every edge of clk_ref after the calibration, and none on the schematic.
+   The gates of the mux and the latch put about 0.23 mV of each clock edge
+   on cal, and the pin tracks ran side by side along the channel. The
+   extraction gave 29 fF from cal to ocal, 26 fF from ocal to out_bp, 32 fF
+   from cal to done and 31 fF from done to out_lp. A first move of ocal alone
+   to the top track put out_bp beside cal (29 fF). ocal, cal and done now
+   take the top tracks with the vss and vdd tracks between them and the
+   rest, their coupling to the outputs is gone from the extraction, and the
+   spikes are about 0.13 nA (calibrate testbench at tt, extracted core).
+
+1.35 Detector lead on the drawn core
+   With the 120 fF lead capacitor of the mux that was set on the schematic,
+   f0 after calibration was 1.49, 1.16, 0.06, 1.95 and 1.43 % high at tt,
+   slow, fast, hot_lowv and cold_rclow on the extracted core, and hot_lowv
+   did not read as locked. The core's wiring adds lag at the detector. The
+   lead capacitor is 8.8/8.8 um (about 160 fF), and the errors were -0.81,
+   -0.66, -0.25, 0.62 and 1.21 % with every corner locked (calibrate
+   testbench, extracted core, before the sizes of notes 1.31 to 1.33 were
+   drawn). 8.3/8.3 um gave 0.41 % at tt and 1.30 % at hot_lowv.
+
 2 Testbenches
 -------------
 
@@ -322,6 +346,14 @@ CI.
    keeps the draws. q_mismatch figures are compared only across changes of
    size.
 
+2.13 Edge feedthrough in the ring-down
+   On the extracted core the 1 ns step of the calibrate testbench reaches
+   out_bp through the wiring capacitance as a few extrema within 15 ns of
+   the step. The fit took them as the ring's first half periods and read
+   2.33 MHz and Q = 13 from a ring of 2.01 MHz. The fit now starts where the
+   spacing of the extrema first reaches half their median (tcltest
+   ringdown-2.2).
+
 3 Open points
 -------------
 
@@ -330,9 +362,11 @@ yet. They come from the block testbenches named in section 1 and stay open
 for the next design pass.
 
 3.1 Loop delay against its budget
-   The raw excess delay of the two-integrator loop is 6.2 to 7.2 ns against
-   the 3 ns budget. The lead at C2 cancels it at the corners, but not its
-   spread.
+   The raw excess delay of the two-integrator loop fell from 6.2 to 7.2 ns to
+   about 2.7 ns at tt (note 1.26), against a budget of about 2 ns for a fixed
+   lead. The slower X loops of note 1.31 add about 0.4 ns. The 340 Ohm lead
+   at C2 cancels it at the corners, and Q after calibration stays inside its
+   row, but a lead that follows 1/gm2 is not built.
 
 3.2 Cascode headroom at the fast corner
    With vag raised by 60 mV at ff, 1.98 V, 105 C, the Z-side PMOS cascode of
@@ -357,4 +391,6 @@ for the next design pass.
 3.6 Schematic sources
    The first drafts of the leaf schematics were written out by scratch
    scripts in the labels-only style. The schematics are the sources now and
-   are edited directly, and the scripts are not part of the project.
+   are edited directly. The DVCCTAs, the DAC, the vag buffer and the mux are
+   drawn by function. The bias and the latch are still in the labels-only
+   style.

@@ -124,8 +124,9 @@ proc ringdown::measure {times values {start 0}} {
     set points [lrange [ringdown::extrema $window_times $window_values] 1 end]
 
     # Feedthrough of a fast edge rings far above f0 and dies within a few
-    # nanoseconds. Its extrema are packed much closer than the ring's own, so
-    # the fit starts where the spacing first reaches half the median.
+    # nanoseconds. Its extrema are packed much closer than the ring's own,
+    # and the rise to the first peak takes about half a half-period, so the
+    # fit starts where the spacing first reaches 3/4 of the median.
     set gaps {}
     for {set k 0} {$k < [llength $points] - 1} {incr k} {
         lappend gaps [expr {[lindex $points $k+1 0] - [lindex $points $k 0]}]
@@ -133,7 +134,7 @@ proc ringdown::measure {times values {start 0}} {
     if {[llength $gaps]} {
         set median [lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]]
         set from 0
-        while {[lindex $gaps $from] < 0.5 * $median} { incr from }
+        while {[lindex $gaps $from] < 0.75 * $median} { incr from }
         set points [lrange $points $from end]
     }
 
