@@ -119,7 +119,7 @@ set dvccta2 {
     XMD7       pfet_01v8_lvt     {mirror mirror load1_src vdd}          8       0.5
     XRD2       res_high_po_0p69  {load2_src vdd}                        41.35   -
     XMD8       pfet_01v8_lvt     {drive mirror load2_src vdd}           8       0.5
-    XCD1       cap_mim_m3_1      {drive vdd}                            10      10
+    XCD1       cap_mim_m3_1      {drive vdd}                            12      12
     XRXA1      res_high_po_0p69  {xp_src vdd}                           20.675  -
     XMXA1      pfet_01v8_lvt     {xp_mid drive xp_src vdd}              16      1
     XMXA2      pfet_01v8_lvt     {x pcasc xp_mid vdd}                   12      0.35

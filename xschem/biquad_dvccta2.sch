@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 2960 80 0 0 {name=RD1 L=41.35 model=res_hi
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 180 0 0 {name=MD7 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3880 80 0 0 {name=RD2 L=41.35 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 180 0 0 {name=MD8 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 280 2 1 {name=CD1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 280 2 1 {name=CD1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 1180 0 0 {name=RXA1 L=20.675 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 1280 0 0 {name=MXA1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 1380 0 0 {name=MXA2 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -617,8 +617,8 @@ stage, small gate for a fast
 pole} 3110 164.4 0 0 0.2 0.2 {}
 T {load degeneration, 0.2 V} 4030 74.8 0 0 0.2 0.2 {}
 T {load, matched to the diode} 4030 174.8 0 0 0.2 0.2 {}
-T {200 fF, 50 deg on the X loop
-at ff 105 C high R and C} 4490 269.6 0 0 0.2 0.2 {}
+T {290 fF, 48 deg on the X loop at
+hot_lowv with the drawn core} 4490 269.6 0 0 0.2 0.2 {}
 T {0.1 V drop at tt, short for
 headroom at hot_lowv} 350 1169.6 0 0 0.2 0.2 {}
 T {x source, WL for a 1 % match
