@@ -170,8 +170,8 @@ set core {
     XR1        res_high_po_0p69  {c vag}                                167.89  -
     XR2        res_high_po_0p69  {x1 vag}                               167.89  -
     XR3        res_high_po_0p69  {x2 vag}                               68.53   -
-    XRZ1       res_high_po_5p73  {lead vag}                             10.92   -
-    XRZ2       res_high_po_5p73  {lead vag}                             10.92   -
+    XRZ1       res_high_po_5p73  {lead vag}                             14.5    -
+    XRZ2       res_high_po_5p73  {lead vag}                             14.5    -
     XC1        cap_mim_m3_1      {a vag}                                63.1    63.1
     XC2        cap_mim_m3_1      {b lead}                               63.1    63.1
     XHP1       pfet_01v8         {hold_p cal vdd vdd}                   1       0.15
