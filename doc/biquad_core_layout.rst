@@ -66,7 +66,9 @@ currents of code 18 (bias1 and bias2 5.28 uA, ib1 5.71 uA, ib2 34.3 uA at
 outputs with 5 kOhm to mid-supply. The currents are those of the schematic
 top at tt. The results of that run on the layout with the interleaved R1 and
 R2 and the common-centroid capacitor array are listed in the following table.
-The run took about 70 s wall time with two jobs.
+The run took about 70 s wall time with two jobs. The figures of this
+section predate the last two size changes (CD1 of DVCCTA2 at 12/12 um and
+the lead segments at 14.5 um), which the sign-off run of CI judges again.
 
 ===================  ===========================================  ============
 Check                Result                                       Met

@@ -279,10 +279,25 @@ CI.
    f0 after calibration was 1.49, 1.16, 0.06, 1.95 and 1.43 % high at tt,
    slow, fast, hot_lowv and cold_rclow on the extracted core, and hot_lowv
    did not read as locked. The core's wiring adds lag at the detector. The
-   lead capacitor is 8.8/8.8 um (about 160 fF), and the errors were -0.81,
-   -0.66, -0.25, 0.62 and 1.21 % with every corner locked (calibrate
-   testbench, extracted core, before the sizes of notes 1.31 to 1.33 were
-   drawn). 8.3/8.3 um gave 0.41 % at tt and 1.30 % at hot_lowv.
+   lead capacitor is 8.8/8.8 um (about 160 fF), and 8.3/8.3 um still left
+   1.30 % at hot_lowv. With the sizes of notes 1.31 to 1.33 drawn, f0 after
+   calibration is 0.57, 0.47, 0.19, 0.83 and 1.42 % high at codes 22, 49, 7,
+   44 and 12, with Q of 3.90, 3.97, 4.11, 4.18 and 4.39 (calibrate
+   testbench at each corner, extracted core).
+
+1.36 X2 margin and lead on the drawn core
+   With the drawn core the X2 loop kept 45.8, 49.7, 44.4, 41.6 and 53.9 deg
+   at tt, slow, fast, hot_lowv and cold_rclow (stability testbench, extracted
+   core), about 10 deg under the schematic, because the wiring loads the
+   drive and x nodes. CD1 of DVCCTA2 is 12/12 um (about 290 fF, was 10/10
+   um), which gives at least 47.9 deg at the five corners and 45.6 and
+   46.3 deg at the two crossings of ff, 105 C with high R and C. The slower
+   loop raised Q after calibration to 4.02, 4.12, 4.22, 4.33 and 4.56, so the
+   lead at C2 is 440 Ohm (two 880 Ohm segments of 14.5 um, was 340 Ohm), and
+   Q is 3.86, 3.91, 4.08, 4.08 and 4.41 with f0 0.59, 0.43, 0.20, 0.88 and
+   1.43 % high (calibrate testbench, extracted core). A calibrate run with
+   the transient's largest step at 5 ns in place of 2 ns ended one code lower
+   at tt and took as long under full load, so the step stays at 2 ns.
 
 2 Testbenches
 -------------
@@ -350,9 +365,12 @@ CI.
    On the extracted core the 1 ns step of the calibrate testbench reaches
    out_bp through the wiring capacitance as a few extrema within 15 ns of
    the step. The fit took them as the ring's first half periods and read
-   2.33 MHz and Q = 13 from a ring of 2.01 MHz. The fit now starts where the
-   spacing of the extrema first reaches half their median (tcltest
-   ringdown-2.2).
+   2.33 MHz and Q = 13 from a ring of 2.01 MHz. Starting the fit where the
+   spacing of the extrema first reached half their median still took in the
+   rise to the first peak (128 ns against half-periods of 251 ns) and read Q
+   as 4.37 and 4.90 at tt and cold_rclow. The fit starts where the spacing
+   first reaches 3/4 of the median (tcltest ringdown-2.2), and the same
+   records give 3.90 and 4.39.
 
 3 Open points
 -------------

@@ -168,8 +168,10 @@ testbench, row or run that covers it.
      - serious
      - Raw loop delay cut from about 6 ns to about 2.7 ns at tt (more
        standing current in OTA2's fold branches, short and lightly
-       degenerated fold mirrors), so the fixed lead falls to 340 Ohm and the
-       residue at the corners stays within about 1 ns.
+       degenerated fold mirrors), so the fixed lead falls to 340 Ohm on the
+       schematic. The drawn core and the slower X loops add about 0.8 ns,
+       and the lead is 440 Ohm, with Q from 3.86 to 4.41 at the five corners
+       on the extracted core.
      - q_cal at five corners; q_mismatch (10 samples, the project's own
        row); function_notch.
    * - 16
@@ -179,7 +181,8 @@ testbench, row or run that covers it.
      - serious
      - Base leg of 19 units with the unit raised to 0.9 uA, so the DAC spans
        4.3 to 1 in current. The margins are at least 9 % at every corner on
-       the schematic.
+       the schematic and at least 4.0 % (slow, code 63) on the extracted
+       core.
      - tuning rows at five corners.
    * - 17
      - cold_rclow. w0 C R1 = 5.9 and x = 0.54, so THD scales to 2.0 to
@@ -187,7 +190,8 @@ testbench, row or run that covers it.
      - serious
      - OTA1's pair at W/L 23 raises g1 Rs at low current, and its fold
        mirror carries twice the standing current with small devices, so
-       its pole stays fast. THD at cold_rclow is 1.3 % on the schematic.
+       its pole stays fast. THD at cold_rclow is 1.3 % on the schematic
+       and 1.16 % on the extracted core.
      - thd at five corners; crossing table.
    * - 18
      - hot_lowv first set at ff, while ss needs more tail current for the
@@ -202,4 +206,4 @@ testbench, row or run that covers it.
      - moderate
      - Budget of 29 us. The calibrate testbench raises en 10 ns after a
        rising edge of clk_ref.
-     - cal_time at five corners (28.99 us on the schematic).
+     - cal_time at five corners (28.99 us on the extracted core).

@@ -43,48 +43,47 @@ calibration.
 
 ## 2 Results
 
-Every figure below comes from the schematic netlists (leaf cells from xschem,
-core and top in SPICE, the controller in Icarus through d_cosim), in runs of
-`signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0` on the
-commit that mended the X loop margins, the start-up of vag and Q under
-mismatch (design notes 1.31 to 1.33), and from the mismatch runs of calibrate
-(10 samples) and offset (30 samples) at tt. No figure comes from an extracted
-layout or from the model. The drawn core (layout/) is at the current sizes
-and is signed off alone (doc/biquad_core_layout.rst), but it is not yet in
-the benches. The corners are tt (tt, 1.80 V, 27 C), slow
-(ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 105 C, low R and C),
-hot_lowv (ss, 1.62 V, 105 C, high R and C) and cold_rclow (ss, 1.62 V, -40 C,
-low R and C). The calibrated codes were 17, 41, 4, 36 and 8.
+Every figure below comes from the extracted core (layout/biquad_core.tcl,
+capacitance only) with the other leaf cells from xschem, the top in SPICE and
+the controller in Icarus through d_cosim, in runs of `signoff sim
+signoff/biquad.toml BENCH --corner CORNER --samples 0` on the commit that set
+the lead at C2 to 440 Ohm. The mismatch figures come from the whole
+`signoff run signoff/biquad.toml` made two size changes earlier (CD1 of
+DVCCTA2 at 10/10 um, lead 340 Ohm), and are judged again by every CI run. No
+figure comes from the model, which is not built yet. The corners are tt (tt,
+1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V,
+105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
+cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 22,
+49, 7, 44 and 12.
 
 The rows of the specification and of the project are listed in the following
 table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.30 % | 0.45 % | 0.22 % | 0.52 % | 0.45 % | calibrate (schematic; the row asks for the extracted core) |
+| f0_cal, f0 error after calibration | at most 3 % | 0.59 % | 0.43 % | 0.20 % | 0.88 % | 1.43 % | calibrate |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
-| q_cal | 3.4 to 4.6 | 3.97 | 4.02 | 4.17 | 4.12 | 4.43 | calibrate |
-| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.43 uA | | | | | offset |
-| f0_mismatch, worst of 10 samples | at most 4 % | 1.44 % | | | | | calibrate |
-| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.66 to 4.29 | | | | | calibrate |
-| thd_bp | at most 2 % | 0.28 % | 0.21 % | 0.42 % | 0.43 % | 1.39 % | thd |
-| power | at most 0.7 mW | 0.60 mW | | | | | calibrate |
+| q_cal | 3.4 to 4.6 | 3.86 | 3.91 | 4.08 | 4.08 | 4.41 | calibrate |
+| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.446 uA | | | | | offset, earlier whole run |
+| f0_mismatch, worst of 10 samples | at most 4 % | 2.51 % | | | | | calibrate, earlier whole run |
+| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.77 to 4.34 | | | | | calibrate, earlier whole run |
+| thd_bp | at most 2 % | 0.21 % | 0.16 % | 0.35 % | 0.42 % | 1.16 % | thd |
+| power | at most 0.7 mW | 0.655 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
-| function_notch | at least 20 dB | 31.6 dB | | | | | notch |
-| stability, worst phase margin | at least 45 deg | 57.3 deg | 56.6 deg | 54.7 deg | 52.4 deg | 63.7 deg | stability |
-| startup | at most 3 us | 1.87 us | 2.44 us | 1.42 us | 1.70 us | 2.37 us | startup |
-| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 26.0 % | 41.5 % | 10.2 % | 38.2 % | 16.6 % | tuning |
-| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 37.9 % | 10.8 % | 67.3 % | 14.2 % | 56.1 % | tuning |
+| function_notch | at least 20 dB | 41.2 dB | | | | | notch |
+| stability, worst phase margin | at least 45 deg | 51.9 deg | 52.5 deg | 50.3 deg | 47.9 deg | 58.3 deg | stability |
+| startup | at most 3 us | 1.47 us | 2.57 us | 1.34 us | 1.81 us | 2.53 us | startup |
+| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 30.7 % | 45.2 % | 16.2 % | 42.2 % | 22.2 % | tuning |
+| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 29.3 % | 4.0 % | 57.0 % | 6.9 % | 45.9 % | tuning |
 | tuning_monotonic (project) | 1 | 1 | 1 | 1 | 1 | 1 | tuning |
 | model_f0, notch_depth, logic_bench, logic_setup, logic_hold, logic_route | | | | | | | not built |
 | logic_reset | 0 | 0 | | | | | sar_reset (Icarus) |
 
-The crossings of the range are recorded in doc/crossings.rst (schematic
-core), generated on commit 7d8d115, where three crossings miss a row. After
-the changes of notes 1.31 and 1.32 those three crossings meet their rows on
-the schematic: 50.6 deg at ff_1v62_105_rchigh, 50.8 deg at
-ff_1v98_105_rchigh and 1.54 us at ff_1v98_m40_rclow. The table itself has
-not been generated again, as signoff/pending says.
+The extracted core
+lowers f0 at a given code, so the tuning margin at code 63 is thin at slow.
+The crossings of the range are recorded in doc/crossings.rst from the
+schematic core. The crossing run on the extracted core is not made yet, as
+signoff/pending says.
 
 ## 3 Pins
 
@@ -129,8 +128,9 @@ project needs and does not ship. Two commands do the rest on a fresh machine.
     make test          # tcltest cases, then signoff run signoff/biquad.toml
     make layout        # core layout into build/layout, core schematic into build/core
 
-`make calibrate` prints f0 (f0_mhz), its error from 2.000 MHz, Q and the code
-among the figures of the calibrate testbench. `make test` is the test command
+`make calibrate` runs the calibrate testbench once at tt on the extracted
+core, without mismatch samples, and ends with one line giving f0, Q and the
+final code. `make test` is the test command
 that CI runs through .ci/run, which also installs any missing tool from
 Debian's packages and prints signoff/pending. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
