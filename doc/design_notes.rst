@@ -299,6 +299,14 @@ CI.
    the transient's largest step at 5 ns in place of 2 ns ended one code lower
    at tt and took as long under full load, so the step stays at 2 ns.
 
+1.37 Generated cell names
+   The layout script stopped with a bounding box it did not understand on
+   XMOOCALN (16/0.5 um). The PDK names each generated cell by a short hash
+   of parameter values that leaves out W and nf, so that device was drawn
+   into the cell of a 4/0.5 um device. Each cell is named after its own
+   parameters, and a check stops the build where a device lands in another
+   cell.
+
 2 Testbenches
 -------------
 
@@ -371,6 +379,12 @@ CI.
    as 4.37 and 4.90 at tt and cold_rclow. The fit starts where the spacing
    first reaches 3/4 of the median (tcltest ringdown-2.2), and the same
    records give 3.90 and 4.39.
+
+2.14 Context of a fault patch
+   The R3 fault's patch carried the lead segments' length as context, so it
+   no longer applied after the lead grew to 14.5 um, and the faults check of
+   the CI run on commit 1d97230 ended in an error. The patch was written
+   again with one line of context.
 
 3 Open points
 -------------
