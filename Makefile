@@ -87,9 +87,9 @@ calibrate: all layout
 # ------------------------------------------------------------------------------
 # Crossings of the specified range, outside CI
 # ------------------------------------------------------------------------------
-# The full set is 80 single-threaded runs, about three CPU-hours in all, and
-# JOBS of them run at once. BENCHES and CORNERS (comma lists) rerun a subset,
-# after which doc/crossings.rst is written again from every log in
+# The full set is 80 single-threaded runs, about three and a half CPU-hours
+# in all with the extracted core, and JOBS of them run at once. BENCHES and
+# CORNERS (comma lists) rerun a subset, after which doc/crossings.rst is written again from every log in
 # build/crossings.
 crossings: all layout
 	$(TCLSH) scripts/crossings.tcl -jobs $(JOBS) \

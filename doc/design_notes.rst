@@ -389,16 +389,18 @@ CI.
 3 Open points
 -------------
 
-These points were seen at the schematic level and are not covered by a row
-yet. They come from the block testbenches named in section 1 and stay open
-for the next design pass.
+These points are not covered by a row yet, or are met with little margin.
+Points 3.1 to 3.6 were seen at the schematic level, in the block testbenches
+named in section 1, and point 3.7 comes from the crossing run that it names.
+They stay open for the next design pass.
 
 3.1 Loop delay against its budget
    The raw excess delay of the two-integrator loop fell from 6.2 to 7.2 ns to
    about 2.7 ns at tt (note 1.26), against a budget of about 2 ns for a fixed
-   lead. The slower X loops of note 1.31 add about 0.4 ns. The 340 Ohm lead
-   at C2 cancels it at the corners, and Q after calibration stays inside its
-   row, but a lead that follows 1/gm2 is not built.
+   lead. The slower X loops of note 1.31 add about 0.4 ns, and the drawn
+   core's wiring adds more (note 1.36). The 440 Ohm lead at C2 cancels it at
+   the five corners and the 16 crossings, and Q after calibration stays
+   inside its row, but a lead that follows 1/gm2 is not built.
 
 3.2 Cascode headroom at the fast corner
    With vag raised by 60 mV at ff, 1.98 V, 105 C, the Z-side PMOS cascode of
@@ -426,3 +428,12 @@ for the next design pass.
    are edited directly. The DVCCTAs, the DAC, the vag buffer and the mux are
    drawn by function. The bias and the latch are still in the labels-only
    style.
+
+3.7 Thin margins at the crossings
+   The run of make crossings on commit 83331fc, with the extracted core, met
+   every row at the 16 crossings (doc/crossings.rst), but two figures are
+   close to their limits. The tuning margin at code 63 is 3.8 % at ff,
+   1.62 V, -40 C with high R and C, and 4.0 % at ss, 1.62 V, -40 C with high
+   R and C (limit 3 %), since the drawn core's wiring lowers f0 at a given
+   code. The X2 phase margin is 45.6 deg at ff, 1.62 V, 105 C with high R
+   and C (limit 45 deg). Neither was run under mismatch at those crossings.

@@ -102,6 +102,9 @@ testbench, row or run that covers it.
        closed by this fix: at ss, 1.62 V, -40 C with low R and C it
        calibrated to code 9 with Q 5.44 and THD 3.64 %. Finding 17 covers the
        fix, and the crossing table (make crossings) records the crossings.
+       On the extracted core (make crossings, commit 83331fc) that crossing
+       calibrates to code 12 with Q 4.41 and THD 1.16 %, and THD is at most
+       1.16 % at all 16 crossings.
    * - 9
      - Calibration at -40 C and use at 105 C. R3's coefficient moves f0 by
        -3.7 % with the code held.
@@ -138,7 +141,10 @@ testbench, row or run that covers it.
        At ff and ss, 1.62 V, 105 C with high R and C, f0 fell as the code
        rose above about 36, and calibration ended at code 55 with f0 31.4 %
        (ff) and 28.1 % (ss) low. At ff, 1.98 V, -40 C with low R and C it
-       ended at code 4. Findings 14 and 16 cover the fix.
+       ended at code 4. Findings 14 and 16 cover the fix. On the extracted
+       core (make crossings, commit 83331fc) the codes span 6 to 50 over the
+       16 crossings, f0 after calibration is within 1.44 % and f0 rises at
+       every code step checked.
    * - 13
      - Typical corner. The loop's excess delay tau_e adds a negative
        conductance at node a. Retuning I_B1 restores Q, but the band-reject
@@ -182,7 +188,9 @@ testbench, row or run that covers it.
      - Base leg of 19 units with the unit raised to 0.9 uA, so the DAC spans
        4.3 to 1 in current. The margins are at least 9 % at every corner on
        the schematic and at least 4.0 % (slow, code 63) on the extracted
-       core.
+       core. At the 16 crossings on the extracted core the least is 3.8 %
+       (ff, 1.62 V, -40 C, high R and C, code 63; make crossings, commit
+       83331fc).
      - tuning rows at five corners.
    * - 17
      - cold_rclow. w0 C R1 = 5.9 and x = 0.54, so THD scales to 2.0 to

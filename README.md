@@ -81,9 +81,11 @@ table with the figure at each corner.
 
 The extracted core
 lowers f0 at a given code, so the tuning margin at code 63 is thin at slow.
-The crossings of the range are recorded in doc/crossings.rst from the
-schematic core. The crossing run on the extracted core is not made yet, as
-signoff/pending says.
+The crossings of the range are recorded in doc/crossings.rst, from the run of
+make crossings on commit 83331fc with the extracted core: every row held at
+all 16 crossings. The thinnest figures there are the tuning margin at code 63,
+3.8 % at ff, 1.62 V, -40 C with high R and C (limit 3 %), and the phase margin,
+45.6 deg at ff, 1.62 V, 105 C with high R and C (limit 45 deg).
 
 ## 3 Pins
 
@@ -138,7 +140,7 @@ everything that failed stands in signoff/pending, which lists every row and
 part of the specification that is not met or not built yet, with its reason.
 
 The crossings of the specified range are run outside CI, because they take
-about three CPU-hours. `make crossings` runs the calibrate, thd, stability,
+about three and a half CPU-hours. `make crossings` runs the calibrate, thd, stability,
 startup and tuning testbenches at all 16 combinations of process (ss, ff),
 supply, temperature and passives, JOBS (6) simulations at a time, and writes
 the generated table doc/crossings.rst. BENCHES and CORNERS, as comma lists,
