@@ -64,27 +64,25 @@ bench bench/core_notch.sp feeds the core from PTAT current sources at the
 currents of code 18 (bias1 and bias2 5.28 uA, ib1 5.71 uA, ib2 34.3 uA at
 27 C, each with 10 MOhm in parallel), drives fin through 1 kOhm and loads the
 outputs with 5 kOhm to mid-supply. The currents are those of the schematic
-top at tt. The results of that run on the layout with the interleaved R1 and
-R2 and the common-centroid capacitor array are listed in the following table.
-The run took about 70 s wall time with two jobs. The figures of this
-section predate the last two size changes (CD1 of DVCCTA2 at 12/12 um and
-the lead segments at 14.5 um), which the sign-off run of CI judges again.
+top at tt. The results of that run on commit c7b09ee, at the final sizes (CD1 of
+DVCCTA2 at 12/12 um and the lead segments at 14.5 um), are listed in the
+following table. The run took about 80 s wall time.
 
 ===================  ===========================================  ============
 Check                Result                                       Met
 ===================  ===========================================  ============
 drc                  no violation, Magic full rules and KLayout   yes
-lvs                  187 devices and 18 ports match               yes
-pex                  5.50 pF of wiring capacitance                yes
-core_notch (tt)      34.6 dB, at least 20 dB                      yes
+lvs                  170 devices and 18 ports match               yes
+pex                  5.56 pF of wiring capacitance                yes
+core_notch (tt)      35.8 dB, at least 20 dB                      yes
 fault r1_on_x1       caught by LVS                                yes
-area                 149,635 um2 (924 um by 162 um)
+area                 151,171 um2 (934 um by 162 um)
 ===================  ===========================================  ============
 
 The row is held at tt only, as the specification's function_notch row is.
 Every corner was also run with `signoff sim signoff/biquad_core.toml
 core_notch --corner NAME`, on the extracted core and with --schematic on the
-schematic core, after the sign-off run above. Their figures are listed in the
+schematic core, on the layout before the last two size changes. Their figures are listed in the
 following table. The fixed code keeps more than 20 dB at every corner, with
 the least margin at cold_rclow, where the schematic core is no deeper than the
 extracted one.

@@ -386,6 +386,17 @@ CI.
    the CI run on commit 1d97230 ended in an error. The patch was written
    again with one line of context.
 
+2.15 Run time of the extracted benches
+   With the extracted core the CI run on commit 83331fc took 2664 s, over
+   the 30 minutes that CI aims at, and calibrate and thd take most of it.
+   The core's C-only extraction adds about 2,100 wiring capacitors, so the
+   benches now use KLU as ngspice's direct solver. A calibrate run at tt took
+   201 s with KLU and 242 s without, with the same code and Q and f0 within
+   0.006 %. The figures of the thd, stability, startup, offset, notch, tuning
+   and calibrate testbenches at hot_lowv and cold_rclow with KLU equal those
+   of the crossing run without it to the printed digits (signoff sim of each
+   bench, commit c7b09ee).
+
 3 Open points
 -------------
 
