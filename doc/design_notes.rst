@@ -392,10 +392,11 @@ CI.
    The core's C-only extraction adds about 2,100 wiring capacitors, so the
    benches now use KLU as ngspice's direct solver. A calibrate run at tt took
    201 s with KLU and 242 s without, with the same code and Q and f0 within
-   0.006 %. The figures of the thd, stability, startup, offset, notch, tuning
-   and calibrate testbenches at hot_lowv and cold_rclow with KLU equal those
-   of the crossing run without it to the printed digits (signoff sim of each
-   bench, commit c7b09ee).
+   0.006 %. At hot_lowv and cold_rclow the calibrate, thd, startup and
+   tuning figures with KLU equal those of the crossing run without it within
+   0.01 % of each figure, and the stability margin differs by 0.03 deg
+   (47.96 against 47.93 deg at hot_lowv; signoff sim of each bench, commit
+   c7b09ee).
 
 3 Open points
 -------------
