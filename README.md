@@ -45,13 +45,10 @@ calibration.
 
 Every figure below comes from the extracted core (layout/biquad_core.tcl,
 capacitance only) with the other leaf cells from xschem, the top in SPICE and
-the controller in Icarus through d_cosim, in runs of `signoff sim
-signoff/biquad.toml BENCH --corner CORNER --samples 0` on the commit that set
-the lead at C2 to 440 Ohm. The mismatch figures come from the whole
-`signoff run signoff/biquad.toml` made two size changes earlier (CD1 of
-DVCCTA2 at 10/10 um, lead 340 Ohm), and are judged again by every CI run. No
-figure comes from the model, which is not built yet. The corners are tt (tt,
-1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V,
+the controller in Icarus through d_cosim, in the whole `signoff run
+signoff/biquad.toml` of the CI run on a fresh clone of commit 0364418, with
+KLU as ngspice's solver. No figure comes from the model, which is not built
+yet. The corners are tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V,
 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
 cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 22,
 49, 7, 44 and 12.
@@ -61,17 +58,17 @@ table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.59 % | 0.43 % | 0.20 % | 0.88 % | 1.43 % | calibrate |
+| f0_cal, f0 error after calibration | at most 3 % | 0.59 % | 0.43 % | 0.21 % | 0.88 % | 1.43 % | calibrate |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
 | q_cal | 3.4 to 4.6 | 3.86 | 3.91 | 4.08 | 4.08 | 4.41 | calibrate |
-| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.446 uA | | | | | offset, earlier whole run |
-| f0_mismatch, worst of 10 samples | at most 4 % | 2.51 % | | | | | calibrate, earlier whole run |
-| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.77 to 4.34 | | | | | calibrate, earlier whole run |
+| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.408 uA | | | | | offset |
+| f0_mismatch, worst of 10 samples | at most 4 % | 0.67 % | | | | | calibrate |
+| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.69 to 4.17 | | | | | calibrate |
 | thd_bp | at most 2 % | 0.21 % | 0.16 % | 0.35 % | 0.42 % | 1.16 % | thd |
 | power | at most 0.7 mW | 0.655 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
 | function_notch | at least 20 dB | 41.2 dB | | | | | notch |
-| stability, worst phase margin | at least 45 deg | 51.9 deg | 52.5 deg | 50.3 deg | 47.9 deg | 58.3 deg | stability |
+| stability, worst phase margin | at least 45 deg | 51.9 deg | 52.5 deg | 50.3 deg | 48.0 deg | 58.3 deg | stability |
 | startup | at most 3 us | 1.47 us | 2.57 us | 1.34 us | 1.81 us | 2.53 us | startup |
 | tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 30.7 % | 45.2 % | 16.2 % | 42.2 % | 22.2 % | tuning |
 | tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 29.3 % | 4.0 % | 57.0 % | 6.9 % | 45.9 % | tuning |
