@@ -64,9 +64,10 @@ bench bench/core_notch.sp feeds the core from PTAT current sources at the
 currents of code 18 (bias1 and bias2 5.28 uA, ib1 5.71 uA, ib2 34.3 uA at
 27 C, each with 10 MOhm in parallel), drives fin through 1 kOhm and loads the
 outputs with 5 kOhm to mid-supply. The currents are those of the schematic
-top at tt. The results of that run on commit c7b09ee, at the final sizes (CD1 of
-DVCCTA2 at 12/12 um and the lead segments at 14.5 um), are listed in the
-following table. The run took about 80 s wall time.
+top at tt. The results of that run on commit c7b09ee, at the final sizes
+(CD1 of DVCCTA2 at 12/12 um and the lead segments at 14.5 um), extracted
+layout, are listed in the following table. The run took about 80 s wall
+time, and the CI run on commit f63740e gave the same area and notch depth.
 
 ===================  ===========================================  ============
 Check                Result                                       Met

@@ -395,8 +395,8 @@ CI.
    0.006 %. At hot_lowv and cold_rclow the calibrate, thd, startup and
    tuning figures with KLU equal those of the crossing run without it within
    0.01 % of each figure, and the stability margin differs by 0.03 deg
-   (47.96 against 47.93 deg at hot_lowv; signoff sim of each bench, commit
-   c7b09ee). The CI run on a fresh clone of commit 0364418, with KLU, took
+   (47.96 against 47.93 deg at hot_lowv; signoff sim of each bench on the
+   extracted core, commit c7b09ee). The CI run on a fresh clone of commit 0364418, with KLU, took
    676 s, with no other job on the machine. The earlier CI runs shared the
    machine with other simulations, so how much of the drop comes from KLU
    and how much from that load was not measured.
