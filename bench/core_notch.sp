@@ -1,6 +1,6 @@
 * bionic-biquad core notch: band-reject depth of the filter core at a fixed bias
 * ==============================================================================
-* core_notch.sp  Band-reject response of the core alone at code 18
+* core_notch.sp  Band-reject response of the core alone at code 21
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -13,16 +13,17 @@ vvag   vag_src 0    {vdd/2}
 rvag   vag_src vag  300
 
 * ------------------------------------------------------------------------------
-* Bias currents at code 18, PTAT as the bias block and the DAC deliver them
+* Bias currents at code 21, PTAT as the bias block and the DAC deliver them
 * ------------------------------------------------------------------------------
-* Values are those of the schematic top at tt, 27 C, qsel = 01.
+* The schematic top gave 34.3 and 5.71 uA into ib2 and ib1 at code 18, tt,
+* 27 C, qsel = 01. Both scale with the DAC's 19 + code units, by 40/37 here.
 bbias1 vdd  bias1  i = 5.28u * (temper + 273.15) / 300.15
 rbias1 vdd  bias1  10meg
 bbias2 vdd  bias2  i = 5.28u * (temper + 273.15) / 300.15
 rbias2 vdd  bias2  10meg
-bib1   vdd  ib1    i = 5.71u * (temper + 273.15) / 300.15
+bib1   vdd  ib1    i = 6.17u * (temper + 273.15) / 300.15
 rib1   vdd  ib1    10meg
-bib2   vdd  ib2    i = 34.3u * (temper + 273.15) / 300.15
+bib2   vdd  ib2    i = 37.1u * (temper + 273.15) / 300.15
 rib2   vdd  ib2    10meg
 
 * ------------------------------------------------------------------------------

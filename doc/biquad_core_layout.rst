@@ -38,6 +38,7 @@ that two sizes can share. The drawing rules in the following table apply.
 Rule                        Value
 ==========================  =====================================================
 MOSFET fingers              at least 7 um on the 0.01 um grid, single below 14 um
+Matched units               the schematic's units, each in its own cell
 Resistor segments           at most 90 um, in series, joined in metal1
 Lead resistor               two 10.92 um segments of res_high_po_5p73 in parallel
 C1, C2                      8 units of 22.31 um each, one array (see 3)
@@ -61,68 +62,75 @@ right    vdd, vag, bias2, ib2, out_lp, x2, xs2
 `signoff run signoff/biquad_core.toml` checks DRC, LVS and extraction with
 capacitance only, and runs the row core_notch on the extracted core. The
 bench bench/core_notch.sp feeds the core from PTAT current sources at the
-currents of code 18 (bias1 and bias2 5.28 uA, ib1 5.71 uA, ib2 34.3 uA at
-27 C, each with 10 MOhm in parallel), drives fin through 1 kOhm and loads the
-outputs with 5 kOhm to mid-supply. The currents are those of the schematic
-top at tt. The results of that run on commit c7b09ee, at the final sizes
-(CD1 of DVCCTA2 at 12/12 um and the lead segments at 14.5 um), extracted
-layout, are listed in the following table. The run took about 80 s wall
-time, and the CI run on commit f63740e gave the same area and notch depth.
+currents of code 21, the code at which the extracted core calibrates at tt
+(bias1 and bias2 5.28 uA, ib1 6.17 uA, ib2 37.1 uA at 27 C, each with
+10 MOhm in parallel), drives fin through 1 kOhm and loads the outputs with
+5 kOhm to mid-supply. The results of that run on commit e953230, extracted
+layout, are listed in the following table.
 
 ===================  ===========================================  ============
 Check                Result                                       Met
 ===================  ===========================================  ============
 drc                  no violation, Magic full rules and KLayout   yes
-lvs                  170 devices and 18 ports match               yes
-pex                  5.56 pF of wiring capacitance                yes
-core_notch (tt)      35.8 dB, at least 20 dB                      yes
+lvs                  246 devices and 18 ports match               yes
+pex                  7.61 pF of wiring capacitance                yes
+core_notch (tt)      32.8 dB, at least 20 dB                      yes
 fault r1_on_x1       caught by LVS                                yes
-area                 151,171 um2 (934 um by 162 um)
+area                 242,122 um2 (1408 um by 172 um)
 ===================  ===========================================  ============
 
-The row is held at tt only, as the specification's function_notch row is.
-Every corner was also run with `signoff sim signoff/biquad_core.toml
-core_notch --corner NAME`, on the extracted core and with --schematic on the
-schematic core, on the layout before the last two size changes. Their figures are listed in the
-following table. The fixed code keeps more than 20 dB at every corner, with
-the least margin at cold_rclow, where the schematic core is no deeper than the
-extracted one.
-
-============  ===================  ===================  ====================
-Corner        Depth, extracted     Depth, schematic     f0, extracted
-============  ===================  ===================  ====================
-tt            34.6 dB              35.2 dB              1.917 MHz
-slow          31.2 dB              42.5 dB              1.531 MHz
-fast          39.4 dB              32.9 dB              2.344 MHz
-hot_lowv      23.4 dB              27.2 dB              1.613 MHz
-cold_rclow    22.4 dB              21.7 dB              2.200 MHz
-============  ===================  ===================  ====================
-
-The schematic core gives f0 = 2.018 MHz at tt and code 18. The extracted core
-is 5.0 % lower, mostly because of 0.37 pF of fringe between each MIM top
-plate and its bottom plate and of the contact heads of the resistor
-segments. The calibration absorbs the shift with a higher code.
+LVS counts the units of a device as one device, because netgen merges
+parallel devices in both netlists. The row is held at tt only, as the
+specification's function_notch row is. The figures of the core at the other
+corners come from the whole IP in signoff/biquad.toml and the crossing runs.
+Before the split into units, the same run on commit c7b09ee gave 170 devices,
+5.56 pF of wiring, 35.8 dB at code 18 and 151,171 um2 (934 um by 162 um).
 
 3 Matching
 ----------
 
-The matched groups are drawn as units in one order along the row, with the
-arrangements listed in the following table. A unit is half of its device
-only where the half stays at 7 um or wider, so that the device keeps the
-model bin of its schematic.
+Every matched group is split into equal unit instances in its schematic
+(instance vectors such as XMD3[1:0]), and the layout draws the same units in
+one order along the row, with a dummy unit at each end. A mirror's diode is a
+unit of its own group, so diode and outputs share one model bin. The groups
+are listed in the following table, with D for a dummy and each letter a
+device in the order of the list.
 
-==================================  =============================  =============================
-Group                               DVCCTA1                        DVCCTA2
-==================================  =============================  =============================
-Y pair (XMD3, XMD4)                 side by side, dummies          side by side, dummies
-X pair (XMD5, XMD6)                 side by side, dummies          side by side, dummies
-X and Z copies (XMXA, XMXB)         adjacent, with XMXC            interdigitated ABAB (stages 1, 4)
-OTA tail mirror                     XMO2, XMO3 adjacent            XMO1, XMO2 ABBA
-OTA pair (XMO4, XMO5)               side by side, dummies          ABBA, dummies
-Fold mirror (XMOF1, XMOF2)          ABBA, dummies                  ABBA, dummies
+==================================  =============================  =================================
+Group                               DVCCTA1 (units)                DVCCTA2 (units)
+==================================  =============================  =================================
+DDA tails (XMD1, XMD2)              D ABBA D, 6/8 um               D ABBA D, 8/1 um
+Y pair (XMD3, XMD4)                 D ABBA D, 4/1 um               D ABBA D, 4/0.5 um
+X pair (XMD5, XMD6)                 D ABBA D, 4/1 um               D ABBA D, 4/0.5 um
+DDA load (XMD7, XMD8)               D ABBA D, 2/1 um               D ABBA D, 4/0.5 um
+X and Z sources (XMXA1, XMXB1, C)   D ABCCBA D, 4/2 um             D ABBA D, 8/1 um
+X and Z sinks with diode XMB6       D ABC DD CBA D, 2/2 um         D ABBA D ABBA D, 4/2 um
+OTA tail mirror (XMO1, XMO2, ...)   D A B C A D A C B A D, 8/4 um  D ABBA D, 24/1 um
+OTA pair (XMO4, XMO5)               D ABBA D, 23.36/0.5 um         D ABBA D, 35/1 um
+Fold sources (XMOF1, XMOF2)         D ABBA D, 15.36/2 um           D ABBA D, 51.84/1 um
+Fold mirror (XMO10, XMO11)          D ABBA D, 1/2 um               D ABBA D, 2/0.5 um
+Output sources (XMOFX and copies)   14 units of 19.2/2 um          D ABCCBA D, 34.56/2 um
+Output sinks (XMO13 and copies)     14 units of 2/0.5 um           D ABCCBA D, 6/0.25 um
 R1, R2                              interleaved ABBA, dummies at the ends
 C1, C2                              common centroid ABBAABBA, ring of dummies
-==================================  =============================  =============================
+==================================  =============================  =================================
+
+In DVCCTA1 the OTA tail group holds the diode XMO1 (four units), the half
+tails XMO2 and XMO3 (two each) and the fixref leg XMO6 (one unit, at the
+centre). Its output sources are XMOFX, XMOOP and XMOOCP (two units each) and
+XMOOCALP (eight units for the ratio of 4), in the order
+CAL FX CAL OP CAL OC CAL CAL OC CAL OP CAL FX CAL, and its output sinks are
+XMO13, XMOON and XMOOCN (two each) and XMOOCALN (eight) in the same order.
+Every group is symmetric about its centre, so each device has its centroid
+there. The units of a mirror share their gate: each gate pad reaches its
+neighbour's in metal1 and only the middle unit has a strap to the channel,
+which keeps the channel's metal4 columns free for the lower row. The units of
+a pair keep a strap each.
+
+The output cascodes of OTA1 (XMOOPC, XMOOC) and of its ocal copy (XMOOCALPC,
+XMOOCALC) stand next to DDA1's Y pair at the left end of the row, so the
+tracks of c and ocal stay short (67 and 64 fF of wiring), and the longer
+tracks fall on the low-impedance cascode sources.
 
 R1 and R2 are split into two segments of 83.945 um each and drawn in one
 generated cell of six segments, in the order dummy, R2, R1, R1, R2, dummy.
@@ -146,7 +154,8 @@ dummy row. The dummy rows stand further off than the generator's own row
 pitch, because the metal4 stubs of both rows reach into that gap. LVS merges
 the units of each capacitor by area and drops the shorted dummies.
 
-The following points of the matching plan are not drawn.
+The following points of the matching plan are not drawn, and signoff/pending
+lists them under core_layout.
 
 - R3 stands at the right end of the lower row and not next to R1 and R2,
   because its node x2 must stay short (see 4.2). It has the width and
@@ -154,6 +163,12 @@ The following points of the matching plan are not drawn.
 - The lead resistor is res_high_po_5p73 in the schematic, so it cannot share
   the width of R1 and R2. It stands next to the capacitor array, where the
   node lead is short.
+- The degeneration resistors of the DDA loads, the X and Z copies, the fold
+  sources and the output copies stand one after another in the lower row and
+  are not interleaved.
+- The PMOS reference diodes XMO7 and the fixref leg XMO6 of DVCCTA2 are not
+  units of the groups that they feed. They set only the common level of the
+  standing currents.
 
 At the first cut's sizes the fold mirror of DVCCTA2 left only 23 to 25 dB of
 notch at code 18 when drawn ABBA, and it was kept apart. At the current sizes
@@ -198,7 +213,8 @@ coupling of ocal, was found with the extracted core in the whole filter.
    below the transistor row, so its metal2 straps are short, and the vss
    track lies between it and every other track. The remaining coupling to the
    nodes of the filter comes from straps that cross the ocal track, as
-   listed in the following table (extracted core of the sign-off run above).
+   listed in the following table (extracted core of commit c7b09ee, before
+   the split into units, and not listed again since).
 
    ======================  ===========
    Net                     Coupling

@@ -8,6 +8,14 @@
 # One line a device: name, model, nets (d g s b, r+ r-, top bottom), then W and L
 # in um for a MOSFET, the length for a resistor, W and L for a MIM capacitor.
 set dvccta1 {
+    XMD1       nfet_01v8         {tail1 bias vss vss}                   12      8
+    XMD2       nfet_01v8         {tail2 bias vss vss}                   12      8
+    XMD3       nfet_01v8_lvt     {drive y1 tail1 vss}                   8       1
+    XMD4       nfet_01v8_lvt     {mirror y2 tail1 vss}                  8       1
+    XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   28.8    0.5
+    XMOOC      nfet_01v8         {o ncasc on_mid vss}                   4.8     0.5
+    XMOOCALPC  pfet_01v8_lvt     {ocal pcasc ocalp_mid vdd}             115.2   0.5
+    XMOOCALC   nfet_01v8         {ocal ncasc ocaln_mid vss}             19.2    0.5
     XMB1       nfet_01v8         {bias bias vss vss}                    8       1
     XMB2       nfet_01v8         {pbias bias vss vss}                   4       1
     XMB3       nfet_01v8         {pcasc bias vss vss}                   4       1
@@ -23,10 +31,6 @@ set dvccta1 {
     XRB5       res_high_po_0p69  {vss ncasc_src}                        508.46  -
     XRB6       res_high_po_0p69  {pcasc_src vdd}                        340     -
     XMB9       pfet_01v8_lvt     {pcasc pcasc pcasc_src vdd}            4       0.5
-    XMD1       nfet_01v8         {tail1 bias vss vss}                   6       4
-    XMD2       nfet_01v8         {tail2 bias vss vss}                   6       4
-    XMD3       nfet_01v8_lvt     {drive y1 tail1 vss}                   8       1
-    XMD4       nfet_01v8_lvt     {mirror y2 tail1 vss}                  8       1
     XMD5       nfet_01v8_lvt     {drive vag tail2 vss}                  8       1
     XMD6       nfet_01v8_lvt     {mirror xs tail2 vss}                  8       1
     XRD1       res_high_po_0p69  {load1_src vdd}                        168.74  -
@@ -51,13 +55,13 @@ set dvccta1 {
     XMXC3      nfet_01v8         {zc ncasc zcn_mid vss}                 4       0.5
     XMXC4      nfet_01v8         {zcn_mid nsink zcn_src vss}            4       2
     XRXC2      res_high_po_0p69  {vss zcn_src}                          168.74  -
-    XMO1       nfet_01v8         {ibias ibias vss vss}                  16      2
-    XMO2       nfet_01v8         {ota_s1 ibias vss vss}                 8       2
-    XMO3       nfet_01v8         {ota_s2 ibias vss vss}                 8       2
+    XMO1       nfet_01v8         {ibias ibias vss vss}                  32      4
+    XMO2       nfet_01v8         {ota_s1 ibias vss vss}                 16      4
+    XMO3       nfet_01v8         {ota_s2 ibias vss vss}                 16      4
     XRO1       res_high_po_0p69  {ota_s2 ota_s1}                        77.02   -
-    XMO4       nfet_01v8_lvt     {fold1 z ota_s1 vss}                   11.67   0.5
-    XMO5       nfet_01v8_lvt     {fold2 vag ota_s2 vss}                 11.67   0.5
-    XMO6       nfet_01v8         {fixref ibias vss vss}                 4.0     2
+    XMO4       nfet_01v8_lvt     {fold1 z ota_s1 vss}                   46.72   0.5
+    XMO5       nfet_01v8_lvt     {fold2 vag ota_s2 vss}                 46.72   0.5
+    XMO6       nfet_01v8         {fixref ibias vss vss}                 8       4
     XRO2       res_high_po_0p69  {fixref_src vdd}                       105.605 -
     XMO7       pfet_01v8_lvt     {fixref fixref fixref_src vdd}         9.6     2
     XROF1      res_high_po_0p69  {fold1_src vdd}                        32.62   -
@@ -75,8 +79,6 @@ set dvccta1 {
     XRO13      res_high_po_0p69  {vss fold_src}                         52.525  -
     XROOP      res_high_po_0p69  {op_mid_src vdd}                       26.262  -
     XMOOP      pfet_01v8_lvt     {op_mid fixref op_mid_src vdd}         38.4    2
-    XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   28.8    0.5
-    XMOOC      nfet_01v8         {o ncasc on_mid vss}                   4.8     0.5
     XMOON      nfet_01v8         {on_mid fold on_src vss}               4       0.5
     XROON      res_high_po_0p69  {vss on_src}                           52.525  -
     XROOCP     res_high_po_0p69  {ocp_mid_src vdd}                      26.262  -
@@ -87,8 +89,6 @@ set dvccta1 {
     XROOCN     res_high_po_0p69  {vss ocn_src}                          52.525  -
     XROOCALP   res_high_po_0p69  {ocalp_mid_src vdd}                    6.355   -
     XMOOCALP   pfet_01v8_lvt     {ocalp_mid fixref ocalp_mid_src vdd}   153.6   2
-    XMOOCALPC  pfet_01v8_lvt     {ocal pcasc ocalp_mid vdd}             115.2   0.5
-    XMOOCALC   nfet_01v8         {ocal ncasc ocaln_mid vss}             19.2    0.5
     XMOOCALN   nfet_01v8         {ocaln_mid fold ocaln_src vss}         16      0.5
     XROOCALN   res_high_po_0p69  {vss ocaln_src}                        12.71   -
 }
@@ -170,8 +170,8 @@ set core {
     XR1        res_high_po_0p69  {c vag}                                167.89  -
     XR2        res_high_po_0p69  {x1 vag}                               167.89  -
     XR3        res_high_po_0p69  {x2 vag}                               68.53   -
-    XRZ1       res_high_po_5p73  {lead vag}                             14.5    -
-    XRZ2       res_high_po_5p73  {lead vag}                             14.5    -
+    XRZ1       res_high_po_5p73  {lead vag}                             13.05   -
+    XRZ2       res_high_po_5p73  {lead vag}                             13.05   -
     XC1        cap_mim_m3_1      {a vag}                                63.1    63.1
     XC2        cap_mim_m3_1      {b lead}                               63.1    63.1
     XHP1       pfet_01v8         {hold_p cal vdd vdd}                   1       0.15
@@ -189,25 +189,38 @@ set core {
 # ------------------------------------------------------------------------------
 # Matched groups
 # ------------------------------------------------------------------------------
-# Units in their order along the row, D for a dummy. Pairs whose halves would
-# fall under the 7 um finger are drawn whole, side by side between dummies.
-# Resistors are split into equal segments in one generated cell, and
-# capacitors into columns of equal units inside a ring of dummy units.
+# Units in their order along the row, D for a dummy. A device named k times
+# is drawn as k equal units, as its schematic splits it, so each unit keeps
+# the model bin of the schematic. Resistors are split into equal segments in
+# one generated cell, and capacitors into columns of equal units inside a
+# ring of dummy units.
 set patterns {
-    xd1   {D XMD3 XMD4 D}
-    xd1   {D XMD5 XMD6 D}
-    xd1   {XMXA1 XMXB1 XMXC1}
-    xd1   {XMXA4 XMXB4 XMXC4}
-    xd1   {XMO2 XMO3}
-    xd1   {D XMO4 XMO5 D}
+    xd1   {D XMD1 XMD2 XMD2 XMD1 D}
+    xd1   {D XMD3 XMD4 XMD4 XMD3 D}
+    xd1   {D XMD5 XMD6 XMD6 XMD5 D}
+    xd1   {D XMD7 XMD8 XMD8 XMD7 D}
+    xd1   {D XMXA1 XMXB1 XMXC1 XMXC1 XMXB1 XMXA1 D}
+    xd1   {D XMXA4 XMXB4 XMXC4 XMB6 XMB6 XMXC4 XMXB4 XMXA4 D}
+    xd1   {D XMO1 XMO2 XMO3 XMO1 XMO6 XMO1 XMO3 XMO2 XMO1 D}
+    xd1   {D XMO4 XMO5 XMO5 XMO4 D}
     xd1   {D XMOF1 XMOF2 XMOF2 XMOF1 D}
-    xd2   {D XMD3 XMD4 D}
-    xd2   {D XMD5 XMD6 D}
-    xd2   {XMXA1 XMXB1 XMXA1 XMXB1}
-    xd2   {XMXA4 XMXB4 XMXA4 XMXB4}
-    xd2   {XMO1 XMO2 XMO2 XMO1}
+    xd1   {D XMO10 XMO11 XMO11 XMO10 D}
+    xd1   {D XMOOCALP XMOFX XMOOCALP XMOOP XMOOCALP XMOOCP XMOOCALP
+           XMOOCALP XMOOCP XMOOCALP XMOOP XMOOCALP XMOFX XMOOCALP D}
+    xd1   {D XMOOCALN XMO13 XMOOCALN XMOON XMOOCALN XMOOCN XMOOCALN
+           XMOOCALN XMOOCN XMOOCALN XMOON XMOOCALN XMO13 XMOOCALN D}
+    xd2   {D XMD1 XMD2 XMD2 XMD1 D}
+    xd2   {D XMD3 XMD4 XMD4 XMD3 D}
+    xd2   {D XMD5 XMD6 XMD6 XMD5 D}
+    xd2   {D XMD7 XMD8 XMD8 XMD7 D}
+    xd2   {D XMXA1 XMXB1 XMXB1 XMXA1 D}
+    xd2   {D XMXA4 XMXB4 XMXB4 XMXA4 XMB6 XMXA4 XMXB4 XMXB4 XMXA4 D}
+    xd2   {D XMO1 XMO2 XMO2 XMO1 D}
     xd2   {D XMO4 XMO5 XMO5 XMO4 D}
     xd2   {D XMOF1 XMOF2 XMOF2 XMOF1 D}
+    xd2   {D XMO10 XMO11 XMO11 XMO10 D}
+    xd2   {D XMOOP XMOFX XMOOCP XMOOCP XMOFX XMOOP D}
+    xd2   {D XMO13 XMOON XMOOCN XMOOCN XMOON XMO13 D}
     core  {D XR2 XR1 XR1 XR2 D}
     core  {XC1 XC2 XC2 XC1 XC1 XC2 XC2 XC1}
 }
@@ -435,6 +448,11 @@ proc mos_terminals {geometry local nets} {
     lappend wiring [list body $x $y]
     lappend straps [list $body m2 $x $y 40]
     return [list $straps $wiring]
+}
+
+proc mos_gate_pad {geometry local} {
+    lassign [bounds [dict get $geometry polycont]] gx1 gy1 gx2 gy2
+    return [list [expr {($gx1 + $gx2) / 2}] [expr {[lindex $local 3] + 60}]]
 }
 
 # An odd count ends on the far side, and that strap steps aside in metal4 to
@@ -821,6 +839,22 @@ proc arrange {list owner} {
             }
             lset units $k [list ${prefix}dummy[incr ::dummies] $model $nets $size1 $size2 $owner]
         }
+
+        # Units of a mirror share one gate strap: each gate pad reaches its
+        # neighbour's in metal1 (see the rows below), and only the middle unit
+        # keeps its strap. Every metal4 strap in the channel narrows the
+        # columns left for the straps of the lower row.
+        set real [lsearch -all -not -glob -index 0 $units ${prefix}dummy*]
+        set gates [lsort -unique [lmap k $real { lindex $units $k 2 1 }]]
+        if {[llength $gates] == 1 && [llength $real] > 1 &&
+                [lindex $real end] - [lindex $real 0] == [llength $real] - 1} {
+            incr ::shared_gates
+            set middle [lindex $real [expr {[llength $real] / 2}]]
+            foreach k $real {
+                set ::gate_group([lindex $units $k 0]) $::shared_gates
+                if {$k != $middle} { set ::bare_gate([lindex $units $k 0]) 1 }
+            }
+        }
         lappend out {*}$units
     }
     return $out
@@ -852,6 +886,7 @@ proc array_device {list pattern prefix owner} {
 }
 
 set dummies 0
+set shared_gates 0
 set rows [dict create \
     upper [concat [group $devices xd1 {*fet* cap*}] \
                   [group $devices core *fet*] \
@@ -861,6 +896,19 @@ set rows [dict create \
                   [group $devices core * {XC1 XC2 XRZ1 XRZ2}]] \
     right [concat [group $devices core * XR3] \
                   [group $devices xd2 res*]]]
+
+# A unit joins its right neighbour's gate where both share one gate strap.
+foreach row {upper lower right} {
+    set list [dict get $rows $row]
+    for {set k 0} {$k < [llength $list] - 1} {incr k} {
+        set left [lindex $list $k 0]
+        set right [lindex $list [expr {$k + 1}] 0]
+        if {[info exists gate_group($left)] && [info exists gate_group($right)] &&
+                $gate_group($left) == $gate_group($right)} {
+            set chained($left) 1
+        }
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Generation
@@ -909,7 +957,19 @@ foreach row {upper lower right} {
         }
         lassign [generate $name $model $parameters] geometry local
         switch -glob $model {
-            *fet* { set terminals [mos_terminals $geometry $local $nets] }
+            *fet* {
+                set terminals [mos_terminals $geometry $local $nets]
+                if {[info exists bare_gate($name)]} {
+                    lset terminals 0 [lsearch -all -inline -not -index 1 [lindex $terminals 0] m4]
+                    lset terminals 1 [lsearch -all -inline -not -index 0 [lindex $terminals 1] stack]
+                }
+                if {[info exists chained($name)]} {
+                    lassign [mos_gate_pad $geometry $local] x y
+                    set reach [expr {$x + [lindex $local 2] - [lindex $local 0] + [grid $device_gap]}]
+                    lset terminals 1 [linsert [lindex $terminals 1] 0 \
+                        [list rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$reach + 26}] [expr {$y + 32}]]]
+                }
+            }
             res*  {
                 if {$size2 eq "array"} {
                     set terminals [res_array_terminals $geometry {*}$nets $facing]
@@ -1119,5 +1179,12 @@ select top cell
 cellname filepath biquad_core $build
 writeall force
 gds write $build/biquad_core.gds
+set listing [open $build/placement.txt w]
+dict for {name record} $placed {
+    lassign [lindex $record 1] lx1 ly1 lx2 ly2
+    set left [expr {([dict get $offsets $name] + $lx1) / 200.0}]
+    puts $listing [format "%-24s %-6s %9.2f %9.2f" $name [lindex $record 0] $left [expr {$left + ($lx2 - $lx1) / 200.0}]]
+}
+close $listing
 puts "biquad_core: [llength [dict keys $placed]] devices, [llength $ends] tracks"
 quit -noprompt

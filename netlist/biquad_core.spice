@@ -26,13 +26,14 @@ xc1     a    vag       sky130_fd_pr__cap_mim_m3_1      W=63.1 L=63.1 MF=1  $ 8.0
 xc2     b    lead      sky130_fd_pr__cap_mim_m3_1      W=63.1 L=63.1 MF=1  $ 8.0 pF, 4000 um2
 
 * Lead for the loop's excess delay
-* C2 returns to vag through 440 Ohm, a 3.5 ns lead equal to the delay of X2 and
-* OTA2 at tt in the drawn core, which would otherwise raise Q and fill the
-* notch. The lead is made of two 880 Ohm segments in parallel, because a single
+* C2 returns to vag through 400 Ohm, a lead of about 3.2 ns against the delay of
+* X2 and OTA2 in the drawn core, which would otherwise raise Q and fill the
+* notch. Its value centres Q after calibration between tt and cold_rclow, where
+* mismatch samples spread it most. The lead is made of two 800 Ohm segments in parallel, because a single
 * 5.73 um segment shorter than about 11 um gave a false loop-gain bump near
 * 300 MHz in the vag buffer's stability run at the fast corner.
-xrz1    lead vag  vss  sky130_fd_pr__res_high_po_5p73  L=14.5    $ 880 Ohm
-xrz2    lead vag  vss  sky130_fd_pr__res_high_po_5p73  L=14.5    $ 880 Ohm
+xrz1    lead vag  vss  sky130_fd_pr__res_high_po_5p73  L=13.05   $ 800 Ohm
+xrz2    lead vag  vss  sky130_fd_pr__res_high_po_5p73  L=13.05   $ 800 Ohm
 
 * ------------------------------------------------------------------------------
 * Integrator hold

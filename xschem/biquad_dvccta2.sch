@@ -34,60 +34,60 @@ C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MB8 L=0.5 W=4 nf=1 mult=1 ad="
 C {sky130_fd_pr/res_high_po_0p69.sym} 1580 580 0 0 {name=RB5 L=508.46 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2040 80 0 0 {name=RB6 L=340 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 180 0 0 {name=MB9 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2710 580 0 0 {name=MD1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3630 580 0 0 {name=MD2 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 380 0 0 {name=MD3 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 380 0 0 {name=MD4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3860 380 0 0 {name=MD5 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 380 0 0 {name=MD6 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2710 580 0 0 {name=MD1[1:0] L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3630 580 0 0 {name=MD2[1:0] L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 380 0 0 {name=MD3[1:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 380 0 0 {name=MD4[1:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3860 380 0 0 {name=MD5[1:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 380 0 0 {name=MD6[1:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2960 80 0 0 {name=RD1 L=41.35 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 180 0 0 {name=MD7 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 180 0 0 {name=MD7[1:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3880 80 0 0 {name=RD2 L=41.35 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 180 0 0 {name=MD8 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 180 0 0 {name=MD8[1:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 280 2 1 {name=CD1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 1180 0 0 {name=RXA1 L=20.675 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 1280 0 0 {name=MXA1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 1280 0 0 {name=MXA1[1:0] L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 1380 0 0 {name=MXA2 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 180 1480 0 0 {name=MXA3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 180 1580 0 0 {name=MXA4 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 1580 0 0 {name=MXA4[3:0] L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 1680 0 0 {name=RXA2 L=41.35 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 660 1180 0 0 {name=RXB1 L=20.675 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1280 0 0 {name=MXB1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1280 0 0 {name=MXB1[1:0] L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1380 0 0 {name=MXB2 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1480 0 0 {name=MXB3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1580 0 0 {name=MXB4 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1580 0 0 {name=MXB4[3:0] L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 660 1680 0 0 {name=RXB2 L=41.35 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1680 0 0 {name=MO1 L=1 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2710 1680 0 0 {name=MO2 L=1 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 1580 0 0 {name=MO4 L=1 W=70 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 1580 0 0 {name=MO5 L=1 W=70 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1680 0 0 {name=MO1[1:0] L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2710 1680 0 0 {name=MO2[1:0] L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 1580 0 0 {name=MO4[1:0] L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 1580 0 0 {name=MO5[1:0] L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1680 0 0 {name=MO6 L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1580 1180 0 0 {name=RO2 L=43.675 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1280 0 0 {name=MO7 L=2 W=23.04 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2040 1180 0 0 {name=ROF1 L=4.544 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 1280 0 0 {name=MOF1 L=1 W=103.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 1280 0 0 {name=MOF1[1:0] L=1 W=51.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 1380 0 0 {name=MOF1C L=0.5 W=51.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3420 1180 0 0 {name=ROF2 L=4.544 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1280 0 0 {name=MOF2 L=1 W=103.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1280 0 0 {name=MOF2[1:0] L=1 W=51.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1380 0 0 {name=MOF2C L=0.5 W=51.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 1680 0 0 {name=MO10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 1680 0 0 {name=MO11 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1680 0 0 {name=MO10[1:0] L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1680 0 0 {name=MO11[1:0] L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3880 1180 0 0 {name=ROFX L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1280 0 0 {name=MOFX L=2 W=69.12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1280 0 0 {name=MOFX[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1380 0 0 {name=MOFXC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3860 1580 0 0 {name=MO13 L=0.25 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 1580 0 0 {name=MO13[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3880 1680 0 0 {name=RO13 L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4340 1180 0 0 {name=ROOP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1280 0 0 {name=MOOP L=2 W=69.12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1280 0 0 {name=MOOP[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1380 0 0 {name=MOOPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 1480 0 0 {name=MOOC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 1580 0 0 {name=MOON L=0.25 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 1580 0 0 {name=MOON[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4340 1680 0 0 {name=ROON L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1180 0 0 {name=ROOCP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1280 0 0 {name=MOOCP L=2 W=69.12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1280 0 0 {name=MOOCP[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1380 0 0 {name=MOOCPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4780 1480 0 0 {name=MOOCC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4780 1580 0 0 {name=MOOCN L=0.25 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4780 1580 0 0 {name=MOOCN[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1680 0 0 {name=ROOCN L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 660 130 0 1 {name=l1 sig_type=std_logic lab=pbias_src}
 C {lab_pin.sym} 660 260 0 1 {name=l2 sig_type=std_logic lab=pbias}
@@ -588,8 +588,8 @@ vdsat at ss} 810 169.6 0 0 0.2 0.2 {}
 T {0.2 V, matches RB1} 1270 74.8 0 0 0.2 0.2 {}
 T {one PMOS unit into the sink
 diode} 1270 169.6 0 0 0.2 0.2 {}
-T {sink diode, same density as
-the sinks} 1270 469.6 0 0 0.2 0.2 {}
+T {sink diode, the centre 4/2 unit
+of the x and z sink row} 1270 469.6 0 0 0.2 0.2 {}
 T {0.2 V, as on every X-stage
 sink} 1270 569.6 0 0 0.2 0.2 {}
 T {0.2 V, matches RB1} 1730 74.8 0 0 0.2 0.2 {}
@@ -603,50 +603,49 @@ cascode bias high for headroom
 at 1.62 V} 2190 64.4 0 0 0.2 0.2 {}
 T {PMOS cascode bias diode, W/L 8
 at 2.5 uA} 2190 169.6 0 0 0.2 0.2 {}
-T {tail, W/L 4 for 0.1 V vdsat} 2880 574.8 0 0 0.2 0.2 {}
-T {tail, matched to the Y tail} 3800 574.8 0 0 0.2 0.2 {}
-T {lvt in weak inversion, source
-0.15 V above vss at ss} 2650 369.6 0 0 0.2 0.2 {}
-T {Y pair, matched to MD3} 3110 374.8 0 0 0.2 0.2 {}
-T {X pair, matched to the Y pair} 4030 374.8 0 0 0.2 0.2 {}
-T {feedback from xs, matched to
-MD3} 3570 369.6 0 0 0.2 0.2 {}
+T {tail, two 8/1 units ABBA with MD2,
+W/L 4 for 0.1 V vdsat} 2880 574.8 0 0 0.2 0.2 {}
+T {tail, two 8/1 units} 3800 574.8 0 0 0.2 0.2 {}
+T {lvt in weak inversion, two 4/0.5
+units ABBA with MD4} 2650 369.6 0 0 0.2 0.2 {}
+T {Y pair, two 4/0.5 units} 3110 374.8 0 0 0.2 0.2 {}
+T {X pair, two 4/0.5 units ABBA with MD6} 4030 374.8 0 0 0.2 0.2 {}
+T {feedback from xs, two 4/0.5 units} 3570 369.6 0 0 0.2 0.2 {}
 T {load degeneration, 0.2 V} 3110 74.8 0 0 0.2 0.2 {}
-T {load diode, W/L of the X
-stage, small gate for a fast
-pole} 3110 164.4 0 0 0.2 0.2 {}
+T {load diode, two 4/0.5 units ABBA
+with MD8, small gate for a fast pole} 3110 164.4 0 0 0.2 0.2 {}
 T {load degeneration, 0.2 V} 4030 74.8 0 0 0.2 0.2 {}
-T {load, matched to the diode} 4030 174.8 0 0 0.2 0.2 {}
+T {load, two 4/0.5 units} 4030 174.8 0 0 0.2 0.2 {}
 T {290 fF, 48 deg on the X loop at
 hot_lowv with the drawn core} 4490 269.6 0 0 0.2 0.2 {}
 T {0.1 V drop at tt, short for
 headroom at hot_lowv} 350 1169.6 0 0 0.2 0.2 {}
-T {x source, WL for a 1 % match
-to x} 350 1269.6 0 0 0.2 0.2 {}
+T {x source, two 8/1 units ABBA
+with the z source} 350 1269.6 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat,
 saturated at hot_lowv to code
 63} 350 1364.4 0 0 0.2 0.2 {}
 T {cascode, short for little load
 on x} 350 1469.6 0 0 0.2 0.2 {}
-T {x sink, WL for a 1 % match} 350 1574.8 0 0 0.2 0.2 {}
+T {x sink, four 4/2 units, the
+diode's unit so the ratio is 4} 350 1574.8 0 0 0.2 0.2 {}
 T {0.2 V drop, matched} 350 1674.8 0 0 0.2 0.2 {}
 T {0.1 V drop at tt, short for
 headroom at hot_lowv} 810 1169.6 0 0 0.2 0.2 {}
-T {z source, WL for a 1 % match
-to x} 810 1269.6 0 0 0.2 0.2 {}
+T {z source, two 8/1 units} 810 1269.6 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat,
 saturated at hot_lowv to code
 63} 810 1364.4 0 0 0.2 0.2 {}
 T {cascode, short for little load
 on x} 810 1469.6 0 0 0.2 0.2 {}
-T {z sink, WL for a 1 % match} 810 1574.8 0 0 0.2 0.2 {}
+T {z sink, four 4/2 units} 810 1574.8 0 0 0.2 0.2 {}
 T {0.2 V drop, matched} 810 1674.8 0 0 0.2 0.2 {}
-T {ibias diode, W/L sets tail
-vdsat under 0.1 V} 1270 1669.6 0 0 0.2 0.2 {}
-T {tail, 1:1 with the diode} 2880 1674.8 0 0 0.2 0.2 {}
-T {W/L for 2 MHz near code 20,
-low IC widens the DAC span} 2650 1569.6 0 0 0.2 0.2 {}
-T {pair, matched to MO4} 3110 1574.8 0 0 0.2 0.2 {}
+T {ibias diode, two 24/1 units ABBA
+with MO2, vdsat under 0.1 V} 1270 1669.6 0 0 0.2 0.2 {}
+T {tail, two 24/1 units, 1:1} 2880 1674.8 0 0 0.2 0.2 {}
+T {W/L for 2 MHz near code 20, two
+35/1 units ABBA, low IC widens the span} 2650 1569.6 0 0 0.2 0.2 {}
+T {pair, two 35/1 units} 3110 1574.8 0 0 0.2 0.2 {}
 T {ibias share, so every standing
 current follows the code} 1730 1669.6 0 0 0.2 0.2 {}
 T {0.08 V at tt, about twice that
@@ -654,47 +653,41 @@ at hot_lowv top code} 1730 1169.6 0 0 0.2 0.2 {}
 T {PMOS reference, low density
 for headroom} 1730 1269.6 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 2190 1174.8 0 0 0.2 0.2 {}
-T {fb x tail at 0.85 ibias, 0.35
-left in the fold branch for a
-fast pole} 2190 1264.4 0 0 0.2 0.2 {}
+T {fb x tail at 0.85 ibias, two
+51.84/1 units ABBA} 2190 1264.4 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat at
 hot_lowv} 2190 1369.6 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 3570 1174.8 0 0 0.2 0.2 {}
-T {fb x tail at 0.85 ibias, 0.35
-left in the fold branch for a
-fast pole} 3570 1264.4 0 0 0.2 0.2 {}
+T {fb x tail, two 51.84/1 units} 3570 1264.4 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat at
 hot_lowv} 3570 1369.6 0 0 0.2 0.2 {}
-T {small fast mirror, turns the z
-half around} 2190 1669.6 0 0 0.2 0.2 {}
-T {z half into the fold, small
-fast mirror} 3570 1669.6 0 0 0.2 0.2 {}
+T {small fast mirror, two 2/0.5 units
+ABBA with MO11} 2190 1669.6 0 0 0.2 0.2 {}
+T {z half into the fold, two units} 3570 1669.6 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 4030 1174.8 0 0 0.2 0.2 {}
-T {fix branch, 0.3 ibias standing} 4030 1274.8 0 0 0.2 0.2 {}
+T {fix branch, 0.3 ibias standing, two
+34.56/2 units ABCCBA with the outputs} 4030 1274.8 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat at
 hot_lowv} 4030 1369.6 0 0 0.2 0.2 {}
-T {short fold diode, mirror pole
-near 300 MHz for a short loop
-delay} 4030 1564.4 0 0 0.2 0.2 {}
+T {short fold diode, two 6/0.25 units
+ABCCBA with the copies, pole near 300 MHz} 4030 1564.4 0 0 0.2 0.2 {}
 T {degeneration for the lp copy's
 match, mirror pole still high} 4030 1669.6 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 4490 1174.8 0 0 0.2 0.2 {}
-T {standing current of o, 0.3
-ibias} 4490 1269.6 0 0 0.2 0.2 {}
+T {standing current of o, two units} 4490 1269.6 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat at
 hot_lowv} 4490 1369.6 0 0 0.2 0.2 {}
 T {cascode, keeps the node loss
 low} 4490 1469.6 0 0 0.2 0.2 {}
-T {fold copy to o, ratio 1} 4490 1574.8 0 0 0.2 0.2 {}
+T {fold copy to o, two units, ratio 1} 4490 1574.8 0 0 0.2 0.2 {}
 T {matched to RO13} 4490 1674.8 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 4950 1174.8 0 0 0.2 0.2 {}
-T {standing current of oc, 0.3
-ibias} 4950 1269.6 0 0 0.2 0.2 {}
+T {standing current of oc, two units} 4950 1269.6 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat at
 hot_lowv} 4950 1369.6 0 0 0.2 0.2 {}
 T {cascode, keeps the node loss
 low} 4950 1469.6 0 0 0.2 0.2 {}
-T {fold copy to oc, ratio 1} 4950 1574.8 0 0 0.2 0.2 {}
+T {fold copy to oc, two units, ratio 1} 4950 1574.8 0 0 0.2 0.2 {}
 T {matched to RO13} 4950 1674.8 0 0 0.2 0.2 {}
 T {Bias generator} 100 -90 0 0 0.4 0.4 {}
 T {DVCC input stage} 2400 -90 0 0 0.4 0.4 {}
