@@ -3,7 +3,11 @@
 # crossings.tcl  Testbenches at the crossings of the specified range
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] toml.tcl]
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
+source [file join [file dirname [file normalize [info script]]] jobs.tcl]
+
+package require json
+package require csv
 
 namespace eval crossings {
     variable usage "usage: crossings.tcl ?-jobs N? ?-benches A,B? ?-corners X,Y?\
@@ -37,11 +41,31 @@ proc crossings::get {dictionary key default} {
     return $default
 }
 
+proc crossings::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
+# Python's tomllib reads the file and prints it as JSON for tcllib's json.
+proc crossings::read_toml {path} {
+    set script {
+import json, sys, tomllib
+with open(sys.argv[1], "rb") as stream:
+    print(json.dumps(tomllib.load(stream)))
+}
+    if {[catch {exec python3 -c $script $path} text]} {
+        error "$path: [lindex [split $text \n] end]"
+    }
+    json::json2dict $text
+}
+
 proc crossings::setup {path} {
-    set document [toml::read $path]
+    set document [crossings::read_toml $path]
     if {[dict exists $document include]} {
         error "$path: an include is not read here, so its corners and rows would be missed"
     }
@@ -103,74 +127,102 @@ proc crossings::limit_text {row} {
 }
 
 # ------------------------------------------------------------------------------
-# One run's log
+# One run: its log, spec/values.csv and spec/table.md
 # ------------------------------------------------------------------------------
-# A log holds the header line written here and then what signoff sim printed.
-proc crossings::parse_log {bench corner text} {
-    set result [dict create run {} complete 0 figures {} message "" rows {}]
-
-    if {[regexp -line {^crossings: run at ([^,]+), commit (\S+), (schematic|extracted layout) core$} \
-            $text - date commit core]} {
-        dict set result run [list date $date commit $commit core $core]
-    }
-    if {[regexp -line {^Not a sign-off\.} $text]} {
-        dict set result complete 1
-    }
-
-    set lines [regexp -all -inline -line "^$bench $corner: (.*)\$" $text]
-    if {[llength $lines] == 0} {
-        dict set result message "no figure line"
-    } elseif {[llength $lines] > 2} {
-        dict set result message "more than one figure line"
-    } else {
-        set figures {}
-        foreach item [split [string map {", " \x1f} [lindex $lines 1]] \x1f] {
-            if {![regexp {^(\w+)=(\S+)$} $item - name value]} {
-                set figures {}
-                dict set result message [lindex $lines 1]
-                break
-            }
-            dict set figures $name [crossings::values $value]
-        }
-        dict set result figures $figures
-    }
-
-    foreach {- row status} [regexp -all -inline -line {^row (\S+), ([^:]*):} $text] {
-        if {[regexp {^met\M} $status]} {
-            dict set result rows $row met
-        } elseif {[regexp {^missed\M} $status]} {
-            dict set result rows $row missed
-        } else {
-            dict set result rows $row failed
-        }
-    }
-    return $result
+proc crossings::number {text} {
+    regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text
 }
 
-# A value as signoff prints it: a number, LOW..HIGH for several, none for none.
-proc crossings::values {text} {
-    set numbers [split [string map {.. \x1f} $text] \x1f]
-    if {[llength $numbers] > 2} {
-        return garbled
+proc crossings::read_values {path} {
+    set lines [split [string trim [string map {\r ""} [crossings::read_text $path]]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: no header row,where,value,unit,netlist"
     }
-    foreach number $numbers {
-        if {![string is double -strict $number]} {
-            return garbled
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5 || ![crossings::number [lindex $fields 2]]} {
+            error "$path: garbled line '$line'"
+        }
+        dict lappend values [lindex $fields 0] [lindex $fields 2]
+    }
+    return $values
+}
+
+# signoff labels each line of table.md with the row's about, else its name.
+proc crossings::read_verdicts {path setup} {
+    set names {}
+    dict for {figure rows} [dict get $setup rows] {
+        foreach row $rows {
+            dict set names [crossings::get $row about [dict get $row name]] [dict get $row name]
         }
     }
-    return $numbers
+
+    set lines [split [string trim [crossings::read_text $path]] \n]
+    if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"} {
+        error "$path: no table header"
+    }
+    set verdicts {}
+    foreach line [lrange $lines 2 end] {
+        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
+        set label [lindex $fields 0]
+        if {[llength $fields] != 8 || ![dict exists $names $label]} {
+            error "$path: garbled line '$line'"
+        }
+        set verdict failed
+        regexp {^(met|missed)\M} [lindex $fields end] - verdict
+        dict set verdicts [dict get $names $label] $verdict
+    }
+    return $verdicts
+}
+
+# A figure that no row judges is not in values.csv, so it is read from the
+# figure line that signoff sim printed.
+proc crossings::printed {log bench corner name} {
+    set lines [regexp -all -inline -line "^$bench $corner: (.*)\$" $log]
+    if {[llength $lines] != 2} {
+        return {}
+    }
+    foreach item [split [lindex $lines 1] ,] {
+        if {[regexp "^ ?$name=(\\S+)\$" $item - value] && [crossings::number $value]} {
+            return $value
+        }
+    }
+    return {}
+}
+
+proc crossings::read_run {path setup} {
+    set log [crossings::read_text $path.log]
+    set result [dict create run {} log $log values {} verdicts {} message ""]
+    if {[regexp -line {^crossings: run at ([^,]+), commit (\S+), (schematic|extracted layout) core$} \
+            $log - date commit core]} {
+        dict set result run [list date $date commit $commit core $core]
+    }
+
+    set spec [file join $path spec]
+    foreach name {values.csv table.md} {
+        if {![file exists [file join $spec $name]]} {
+            dict set result message "no $name"
+            return $result
+        }
+    }
+    if {[catch {
+        dict set result values [crossings::read_values [file join $spec values.csv]]
+        dict set result verdicts [crossings::read_verdicts [file join $spec table.md] $setup]
+    } message]} {
+        dict set result message $message
+    }
+    return $result
 }
 
 proc crossings::collect {directory setup} {
     set results {}
     foreach corner [dict keys [dict get $setup corners]] {
         foreach bench [dict get $setup benches] {
-            set path [file join $directory $corner $bench.log]
-            if {![file exists $path]} continue
-            set channel [open $path r]
-            set text [read $channel]
-            close $channel
-            dict set results $corner $bench [crossings::parse_log $bench $corner $text]
+            set path [file join $directory $corner $bench]
+            if {[file exists $path.log]} {
+                dict set results $corner $bench [crossings::read_run $path $setup]
+            }
         }
     }
     return $results
@@ -186,30 +238,38 @@ proc crossings::cell {results setup corner figure format} {
     }
     set result [dict get $results $corner $bench]
     set failed [list failed "**failed**"]
-    if {![dict get $result complete] || ![dict exists $result figures $name]} {
-        return $failed
-    }
-    set values [dict get $result figures $name]
-    if {$values eq "garbled"} {
+    if {[dict get $result message] ne ""} {
         return $failed
     }
 
     set state met
-    foreach row [crossings::get [dict get $setup rows] $figure {}] {
-        set status [crossings::get [dict get $result rows] [dict get $row name] failed]
-        if {$status eq "failed"} {
+    set rows [crossings::get [dict get $setup rows] $figure {}]
+    set values {}
+    if {[llength $rows] == 0} {
+        set values [crossings::printed [dict get $result log] $bench $corner $name]
+    }
+    foreach row $rows {
+        set row [dict get $row name]
+        set verdict [crossings::get [dict get $result verdicts] $row failed]
+        set found [crossings::get [dict get $result values] $row {}]
+        if {$verdict eq "failed" || [llength $found] == 0} {
             return $failed
         }
-        if {$status eq "missed"} {
+        if {$verdict eq "missed"} {
             set state missed
         }
+        lappend values {*}$found
+    }
+    if {[llength $values] == 0} {
+        return $failed
     }
 
-    set texts {}
-    foreach value $values {
-        lappend texts [format $format $value]
+    set least [tcl::mathfunc::min {*}$values]
+    set greatest [tcl::mathfunc::max {*}$values]
+    set text [format $format $least]
+    if {$greatest != $least} {
+        append text " to " [format $format $greatest]
     }
-    set text [join $texts " to "]
     if {$state eq "missed"} {
         set text "**$text miss**"
     }
@@ -219,42 +279,6 @@ proc crossings::cell {results setup corner figure format} {
 # ------------------------------------------------------------------------------
 # Generated document
 # ------------------------------------------------------------------------------
-proc crossings::simple_table {headings rows} {
-    set widths {}
-    foreach heading $headings {
-        lappend widths [string length $heading]
-    }
-    foreach row $rows {
-        set i 0
-        foreach field $row {
-            if {[string length $field] > [lindex $widths $i]} {
-                lset widths $i [string length $field]
-            }
-            incr i
-        }
-    }
-
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set rule [join $rule "  "]
-
-    set lines [list $rule [crossings::table_line $headings $widths] $rule]
-    foreach row $rows {
-        lappend lines [crossings::table_line $row $widths]
-    }
-    lappend lines $rule
-    join $lines \n
-}
-
-proc crossings::table_line {fields widths} {
-    set padded {}
-    foreach field $fields width $widths {
-        lappend padded [format "%-*s" $width $field]
-    }
-    string trimright [join $padded "  "]
-}
 
 proc crossings::run_text {results} {
     set dates {}
@@ -362,11 +386,11 @@ proc crossings::document {results setup config} {
         (res and cap both [join $res { or both }]). At each crossing every testbench is run\
         once as \`signoff sim $config BENCH --corner NAME --samples 0\`, and signoff judges\
         each row there. [crossings::run_text $results] [crossings::coverage_text $results $setup]"
-    lappend lines [crossings::wrap $paragraph] ""
+    lappend lines [rst::wrap $paragraph] ""
 
     # Limits
     lappend lines "2 Limits" "========" ""
-    lappend lines [crossings::wrap "The rows that signoff judges at each crossing are given in\
+    lappend lines [rst::wrap "The rows that signoff judges at each crossing are given in\
         the following table. They hold the figures to the specification's limits."] ""
     set limit_rows {}
     dict for {figure rows} [dict get $setup rows] {
@@ -374,11 +398,11 @@ proc crossings::document {results setup config} {
             lappend limit_rows [list [dict get $row name] $figure [crossings::limit_text $row]]
         }
     }
-    lappend lines [crossings::simple_table {Row Figure Limit} $limit_rows] ""
+    lappend lines [rst::table {Row Figure Limit} $limit_rows] ""
 
     # Results
     lappend lines "3 Results" "=========" ""
-    lappend lines [crossings::wrap "The figures at each crossing are given in the following\
+    lappend lines [rst::wrap "The figures at each crossing are given in the following\
         table. A figure whose row was missed is marked miss, and a run that crashed, stopped\
         or printed no figure is marked failed."] ""
 
@@ -405,30 +429,12 @@ proc crossings::document {results setup config} {
         if {[dict exists $results $corner]} { incr run_corners }
         incr missed_corners $missed
     }
-    lappend lines [crossings::simple_table $headings $table_rows] ""
-    lappend lines [crossings::wrap "Of the [crossings::count_word $run_corners crossing] that\
+    lappend lines [rst::table $headings $table_rows] ""
+    lappend lines [rst::wrap "Of the [crossings::count_word $run_corners crossing] that\
         were run, $missed_corners missed at least one limit, and\
         [crossings::count_word $failed_cells figure] failed."] ""
 
     list [join $lines \n] $missed_corners $failed_cells
-}
-
-proc crossings::wrap {text {width 79}} {
-    set text [regsub -all {\s+} [string trim $text] " "]
-    set lines {}
-    set line ""
-    foreach word [split $text " "] {
-        if {$line ne "" && [string length "$line $word"] > $width} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " " $word
-        }
-    }
-    lappend lines $line
-    join $lines \n
 }
 
 # ------------------------------------------------------------------------------
@@ -452,33 +458,24 @@ proc crossings::start {config directory stamp} {
 
     set queue [lassign $queue job]
     lassign $job bench corner
+    # An earlier run's values.csv must not stand in for this one
     set out [file join $directory $corner $bench]
+    file delete -force $out
     file mkdir [file dirname $out]
     set log [open $out.log w]
     puts $log $stamp
     flush $log
 
     set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out]
-    set channel [open |[concat $command [list 2>@1]] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list crossings::drain $channel $log $bench $corner]
+    jobs::launch $command $log [list crossings::finished $log $bench $corner]
     incr running
 }
 
-proc crossings::drain {channel log bench corner} {
+proc crossings::finished {log bench corner status} {
     variable running
     variable done
     variable total
 
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} return
-
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error: $message"}]
-    }
     close $log
     incr running -1
     incr done
@@ -530,23 +527,10 @@ proc crossings::subset {text known what} {
 proc crossings::main {arguments} {
     variable usage
 
-    set options [dict create -jobs 6 -benches "" -corners "" -config crossings/biquad_crossings.toml \
-        -logs build/crossings -output doc/crossings.rst -collect 0]
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {$option eq "-collect"} {
-            dict set options -collect 1
-        } elseif {[dict exists $options $option] && [llength $arguments] > 0} {
-            set arguments [lassign $arguments value]
-            dict set options $option $value
-        } else {
-            error $usage
-        }
-    }
+    set options [jobs::options crossings [dict create -jobs 6 -benches "" -corners "" \
+        -config crossings/biquad_crossings.toml -logs build/crossings -output doc/crossings.rst] \
+        $arguments $usage]
     set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "crossings: the job count must be a positive integer"
-    }
 
     set config [dict get $options -config]
     set setup [crossings::setup $config]
@@ -558,6 +542,13 @@ proc crossings::main {arguments} {
     }
 
     set results [crossings::collect [dict get $options -logs] $setup]
+    dict for {corner benches} $results {
+        dict for {bench result} $benches {
+            if {[dict get $result message] ne ""} {
+                puts "crossings: $bench at $corner failed, [dict get $result message]"
+            }
+        }
+    }
     lassign [crossings::document $results $setup $config] text missed failed
     set output [dict get $options -output]
     file mkdir [file dirname $output]
