@@ -8,13 +8,16 @@ TCLSH     ?= tclsh
 JOBS      ?= 6
 BENCHES   ?=
 CORNERS   ?=
+RUNS      ?=
+SAMPLES   ?=
+PLOTS     ?=
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist rtl sar-reset test calibrate crossings layout layout-png clean
+.PHONY: all netlist rtl model sar-reset sar-bench sar-flow model-runs plots test calibrate crossings long-runs layout layout-png clean
 
-all: netlist rtl
+all: netlist rtl model
 
 # ------------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -27,6 +30,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model of the biquad
+# ------------------------------------------------------------------------------
+model: build/veriloga/biquad.osdi
+
+build/veriloga/biquad.osdi: veriloga/biquad.va
+	@mkdir -p build/veriloga
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Calibration controller for d_cosim
@@ -42,6 +54,16 @@ sar-reset: rtl/biquad_sar.sv bench/sar_reset.sv
 	@mkdir -p build/sar
 	@iverilog -g2012 -o build/sar/sar_reset.vvp rtl/biquad_sar.sv bench/sar_reset.sv
 	@vvp -n build/sar/sar_reset.vvp
+
+# Controller against the biquad model, the command of the sar_bench testbench.
+# TARGETS (a comma list of right codes) sets other starts, for example
+# TARGETS=0,10,20,30,40,50,60.
+sar-bench: rtl model
+	@$(TCLSH) scripts/sar_bench.tcl $(if $(TARGETS),-targets $(TARGETS))
+
+# Controller through the OpenROAD flow, the command of the sar_flow testbench
+sar-flow: rtl/biquad_sar.sv
+	$(TCLSH) scripts/sar_flow.tcl
 
 # ------------------------------------------------------------------------------
 # Filter core, schematic and layout
@@ -94,6 +116,42 @@ calibrate: all layout
 crossings: all layout
 	$(TCLSH) scripts/crossings.tcl -jobs $(JOBS) \
 	  $(if $(BENCHES),-benches $(BENCHES)) $(if $(CORNERS),-corners $(CORNERS))
+
+# ------------------------------------------------------------------------------
+# Long runs on transistors, outside CI
+# ------------------------------------------------------------------------------
+# The full set is 19 runs on one thread each. The mismatch runs hold 55
+# calibrations and the offset run 200 samples, about five CPU-hours in all
+# with the extracted core, and JOBS runs go at once. RUNS (a comma list of
+# runs or groups) reruns a subset, and SAMPLES sets a smaller sample count to
+# prove the mismatch paths. doc/long_runs.rst is then written again from every
+# run in build/long_runs.
+
+long-runs: all layout
+	$(TCLSH) scripts/long_runs.tcl -jobs $(JOBS) \
+	  $(if $(RUNS),-runs $(RUNS)) $(if $(SAMPLES),-samples $(SAMPLES))
+
+# ------------------------------------------------------------------------------
+# Long runs on the model, outside CI
+# ------------------------------------------------------------------------------
+# Band-pass THD at seven amplitudes, a spectrum over 512 periods and
+# calibration from seven starts, each on one ngspice thread, about 20 s in all.
+# Section 8 of doc/long_runs.rst is written again, and build/model_runs keeps
+# thd.txt and spectrum.txt for the plots.
+model-runs: model rtl
+	$(TCLSH) scripts/model_runs.tcl
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+# Seven transistor runs of plots/biquad_plots.toml, four at once and about four
+# minutes in all, write doc/response.png, doc/tuning.png and doc/calibration.png.
+# doc/thd.png is drawn from build/model_runs/thd.txt, which make model-runs
+# writes. PLOTS (a comma list of response, f0_code, calibration and thd) makes
+# a subset.
+plots: all layout layout-png
+	@command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	$(TCLSH) scripts/plots.tcl $(if $(PLOTS),-plots $(PLOTS))
 
 clean:
 	rm -rf build

@@ -307,6 +307,119 @@ CI.
    parameters, and a check stops the build where a device lands in another
    cell.
 
+1.38 Units and model bins
+   Every input pair, tail mirror and ratio mirror of both DVCCTAs is split
+   into equal unit instances in its schematic (instance vectors such as
+   XMD3[1:0]), and the layout draws the same units in common centroid. Several
+   groups moved into narrower model bins, and the first extraction of the
+   split core gave f0 after calibration 2.20 % high at fast and 1.73 % high at
+   hot_lowv, where calibration no longer locked (calibrate testbench, extracted
+   core). The longer transistor row had stretched node c from 65 to 105 fF and
+   ocal from 102 to 148 fF of wiring. The output cascodes of OTA1 and of its
+   ocal copy now stand next to DDA1's Y pair at the left end of the row, which
+   brings both nodes back to 65 fF, and the lead capacitor of the mux is
+   9.6 um (about 190 fF, was 8.8 um).
+
+   The split draws every mismatch sample anew, so the low-pass offset was run
+   with 200 samples before and after it (`signoff sim signoff/biquad.toml
+   offset --corner tt --samples 200`, extracted core). Its sigma was 0.415 uA
+   on commit 9a5df60 and 0.430 uA after the split (make long-runs, recorded in
+   doc/long_runs.rst), against 0.5 uA. The 30 samples of the lp_offset row
+   gave 0.408 and 0.377 uA.
+
+1.39 Strap columns of the lower row
+   With a gate strap on every unit, the capacitor array of the lower row found
+   no column clear of the upper row's metal4 straps within 200 um, and the
+   layout script stopped. The units of one mirror now share their gate: each
+   gate pad reaches its neighbour's in metal1, and only the middle unit keeps
+   its strap. Pairs keep one strap a unit.
+
+1.40 Q under mismatch at cold_rclow
+   On commit 9a5df60, 10 mismatch samples of the calibrate testbench at
+   cold_rclow gave Q from 4.08 to 4.91 around 4.41, six of them above 4.6
+   (extracted core). AC runs at code 12 on the schematic core, with Q from
+   the -3 dB width of the band-pass output and the mismatch of every group but
+   one removed, traced a sigma of 0.20 to DDA1 (0.087), OTA1 (0.087), DDA2
+   (0.116) and OTA2 (0.101), with every other group under 0.04. Inside them
+   the tails of DDA1, the tail mirror of OTA1, the pairs of DDA2 and OTA2's
+   pair and tail dominate. The mismatch of a group is removed by raising mult
+   on its devices, which in the kit's models scales only the mismatch term.
+   The samples that end high are those that calibrate to low codes. The
+   extracted core spreads Q further than the schematic core with the same
+   devices (sigma 0.28 against 0.15 at code 12), so every attempt was judged
+   on the extracted core.
+
+   Attempt 1. DDA1's tails are two 6/8 um units each (were 3/4 um) and OTA1's
+   tail mirror uses 8/4 um units (were 4/2 um), four times the area. The
+   schematic sigma fell to 0.15, and the extracted core gave Q 4.25 at
+   cold_rclow with samples from 3.99 to 4.89, three above 4.6, and 3.72 at
+   tt.
+
+   Attempt 2. DDA2's pairs as 8/1 um units (were 4/0.5 um) put Q at code 12
+   between 3.84 and 4.33 on the extracted core, but the gate load on xs2 cut
+   the X2 margin to 44.0 deg at hot_lowv and core_notch to 21.8 dB. It was
+   not kept.
+
+   Attempt 3. OTA1's pair is two 11.68/0.5 um units a side (W/L 46, was
+   23), which raises g1 most where the current is lowest. The extracted core
+   gave Q 3.65, 3.71, 3.91, 4.11 and 4.09 at tt, slow, fast, hot_lowv and
+   cold_rclow, with samples from 3.49 to 3.92 at tt and from 3.85 to 4.66
+   at cold_rclow, two above 4.6.
+
+   Attempt 4. OTA1's pair is two 23.36/0.5 um units a side (W/L 92). The
+   extracted core gave Q 3.60 at tt and 3.98 at cold_rclow, with samples
+   from 3.39 to 3.71 at tt, one below 3.4, and from 3.58 to 4.22 at
+   cold_rclow. A changed layout orders the devices anew and so draws other
+   samples, which is why the samples of attempts 3 and 4 differ by more than
+   their nominal figures.
+
+   Attempt 5. The lead at C2 is 400 Ohm (two 13.05 um segments, was
+   440 Ohm), which raises Q at every corner by a little more at tt than at
+   cold_rclow. The whole signoff run on commit f6ed240 gave Q 3.65, 3.73, 3.91,
+   4.24 and 4.03 at the five corners, with 10 samples from 3.42 to 3.84 at
+   tt and from 3.54 to 4.46 at cold_rclow, every one inside 3.4 to 4.6 (the
+   project's row q_mismatch, which now samples both corners). The margin at
+   tt is 0.02, so a later change that moves Q must be run with its samples.
+   The same run gave lp_offset 0.377 uA (30 samples), THD 0.62 % at
+   cold_rclow (was 1.16 %) and an X1 margin of 49.9 deg at slow.
+
+   A 15 % larger I_B1 (the qsel leg of the DAC) lowered Q at cold_rclow to
+   3.95 on the schematic but raised it to 5.4 at hot_lowv, where OTA1 ran out
+   of headroom, and Rs 25 % longer raised Q at every corner by 13 to 16 %.
+   Neither was kept.
+
+1.41 Tail current at a longer L
+   The 6/8 um tails of DDA1 carry 36 % more current than the 6/4 um ones did
+   at the same bias (1.48 against 2.01 uA at tt, operating point of the
+   tails alone), because the threshold falls with L, and the X1 margin fell
+   from 53.9 to 50.4 deg at tt and from 51.6 to 48.1 deg at hot_lowv
+   (stability testbench, extracted core). The extra current also lowers Q at
+   cold_rclow, so it is kept.
+
+1.42 Model Q at hot_lowv
+   The model bench puts its code where the model's band-reject null lies
+   nearest 2.000 MHz. At hot_lowv that is code 51, six steps above the code 45
+   to which the extracted core calibrates, and the model's Q there is 4.71
+   (model bench at hot_lowv, CI run on commit 4406e33), against 4.6 for the
+   project's model_q row. The extracted top agrees: its band-pass gives a Q of
+   4.85 at code 51 (the same run) and 4.30 at code 45 (the bench's deck of the
+   top, top_ac.sp, run by hand with the code bits set to 45). The null lies
+   below the pole because OTA1, node c (80 kOhm against about 0.11 pF) and the
+   X1 conveyor delay the damping loop by about 18 ns at hot_lowv. That delay
+   acts as a negative capacitance of gm1 tau at node a, which raises the pole
+   about 2.5 % above the null at tt (the model's ring-down f0 of 2.048 MHz
+   against its null at 1.998 MHz in the same run) and leaves the null
+   untouched. Three trials on the model put a lead into the damping loop with
+   a capacitor at x1 (the X1 stage conveys its current to Z1). They are the
+   model bench's own model decks at tt and hot_lowv, run by hand with cw_x1
+   raised and the tune voltage of the chosen code. With 0.1, 0.2 and 0.3 pF
+   the model's Q at hot_lowv's null code fell to 4.60, 4.49 and 4.38, but at
+   the calibrated codes it fell as well, from 3.67 to 3.63, 3.59 and 3.56 at
+   tt (code 21) and from 4.60 to 4.49, 4.39 and 4.30 at hot_lowv (code 45).
+   The typical mismatch samples of q_mismatch already reach 3.42, so none is
+   built, and the model_q row stands in signoff/pending with its figure of
+   4.71.
+
 2 Testbenches
 -------------
 
@@ -401,6 +514,88 @@ CI.
    machine with other simulations, so how much of the drop comes from KLU
    and how much from that load was not measured.
 
+2.16 Run time of the model's block runs
+   Every small-signal run of the DAC, bias and both DVCCTAs solves a new
+   operating point, which needs gmin stepping from the bias block, and a DC
+   sweep over the 64 codes with the code bits made by behavioural sources
+   took about 30 s. The bench runs the Z-driven run (gm) at every code, the
+   full set only at codes 0, 31, 63 and the chosen code, and interpolates the
+   rest. One corner takes about 47 s.
+
+2.17 Current into the X port
+   A 1 A test current into x1, in the same AC run as the drive of the O
+   node, put about 2,700 V on x1, and its coupling made OTA1's output look
+   like a negative capacitance of 0.9 pF (model bench at tt, block runs from
+   the schematics, before the model bench was committed). The X port has its
+   own run.
+
+2.18 Q of the model
+   The model's Q is taken from the ring-down of a 10 mV input step with the
+   measurement code of the calibrate testbench, so it is the Q of the pole
+   pair, as q_cal is. The -3 dB width of the band-pass gives the same Q
+   within 0.2 % at tt and hot_lowv (model bench, CI run on commit 4406e33),
+   and the bench prints both.
+
+2.19 Controller testbench
+   A missing biquad_sar.vvp makes d_cosim wait for ever with no error, so
+   sar_bench checks for it and for the model first. A sign threshold of
+   exactly 0 V on out_bp against vag made the operating point alternate
+   between the analog and event solvers, and it sits at -1 nV. The model's f0
+   lies about 5 % below sqrt(gm2 / (C1 C2 R3)) at its defaults (fixed-code
+   runs of sar_bench on the model), so each
+   start's R3 is found by a few fixed-code runs, and no AC figure of the
+   model predicts the latch's flip (the band-pass leads by about 10 deg at
+   its peak), so the right code comes only from the sampled sign.
+
+2.20 Controller flow
+   The flow's lvs target stops in KLayout on conb_1, which the platform's
+   netlist draws as resistors with no value, so scripts/sar_flow.tcl runs
+   finish and drc only. ABC reads the SDC's period as picoseconds, so
+   ABC_CLOCK_PERIOD_IN_PS is set to 500000. In sky130_fd_sc_hd, ss at -40 C
+   is slower than ss at 100 C at 1.60 V, so the slow corner is ss_n40C_1v60.
+   A hold margin of 0.1 ns left 0.09 ns on the removal checks behind run_n
+   (sar_flow run while the flow settings were written), and 0.2 ns is set. The flow's DRC deck checks only the back-end layers
+   (FEOL = false). Its stages do not depend on config.mk, so every run starts
+   from an empty work folder.
+
+2.21 Long runs on the model
+   With an internal step above the output step and interpolated output,
+   ngspice wrote a compressed record with no error (it ended at 31 us of a
+   40 us run), so the step is half the output step and scripts/model_runs.tcl
+   checks the grid. A step passed through a control-language variable kept
+   six digits and put false sidebands near -127 dBc, so it reaches .tran as a
+   .param. ngspice's own Hann window left a skirt of -112 dBc two bins from the
+   tone, where a window formed with let gives -194 dBc. The THD window of 512
+   periods ran one step past the record, and 511 periods are taken.
+
+2.22 Plot runs
+   destroy in a loop of AC runs also removed the vectors that the loop had
+   made, so the values are kept in variables and in a vector made before the
+   first analysis. The six code pins of the whole IP switch about 30 ps apart,
+   which drew spikes on the code trace, so a code held for less than 1 ns is
+   dropped. gnuplot's enhanced text turned underscores into subscripts, and
+   the terminal is opened noenhanced. In the qsel testbench a vector of the
+   operating-point plot was gone in the AC plots that followed, so each Q is
+   printed inside the loop with echo.
+
+2.23 Tests of the controller's scripts
+   The first tcltest cases of scripts/sar_bench.tcl found four faults: a
+   time that was not a number was compared as a string, values shorter than
+   the times gave an empty result, a row past the end of the code table read
+   as code 0, and -targets with no code printed failures = 0 without a check.
+   Each now fails with a message. One case of scripts/sar_flow.tcl failed only
+   under make test, because the outer make's settings made the stand-in flow
+   print its directory lines, and the case now clears them.
+
+2.24 Controller design in a mixed-case path
+   In a clone under a folder with capital letters, the closed-loop run of
+   sar_bench waited for ever: ngspice lowers the case of a .model line, so
+   d_cosim handed Icarus a path that does not exist, and Icarus stopped while
+   ngspice kept waiting (CI run on a clone of commit 16550c5). The bench now
+   copies the controller's design into each run folder as controller.vvp and
+   names it relative to the deck, as the sign-off tool does for the calibrate
+   testbench.
+
 3 Open points
 -------------
 
@@ -413,9 +608,10 @@ They stay open for the next design pass.
    The raw excess delay of the two-integrator loop fell from 6.2 to 7.2 ns to
    about 2.7 ns at tt (note 1.26), against a budget of about 2 ns for a fixed
    lead. The slower X loops of note 1.31 add about 0.4 ns, and the drawn
-   core's wiring adds more (note 1.36). The 440 Ohm lead at C2 cancels it at
-   the five corners and the 16 crossings, and Q after calibration stays
-   inside its row, but a lead that follows 1/gm2 is not built.
+   core's wiring adds more (note 1.36). The 400 Ohm lead at C2 (note 1.40)
+   holds Q after calibration inside its row at the five corners and under
+   mismatch at tt and cold_rclow, but a lead that follows 1/gm2 is not
+   built, and the net delay still makes Q rise where the currents are low.
 
 3.2 Cascode headroom at the fast corner
    With vag raised by 60 mV at ff, 1.98 V, 105 C, the Z-side PMOS cascode of
@@ -439,16 +635,33 @@ They stay open for the next design pass.
 
 3.6 Schematic sources
    The first drafts of the leaf schematics were written out by scratch
-   scripts in the labels-only style. The schematics are the sources now and
-   are edited directly. The DVCCTAs, the DAC, the vag buffer and the mux are
-   drawn by function. The bias and the latch are still in the labels-only
-   style.
+   scripts in the labels-only style. The schematics are the sources now, are
+   edited directly, and every one of them is drawn by function. The bias and
+   the latch were redrawn last, and netgen matches each of their netlists
+   uniquely against the labels-only one it replaced.
 
 3.7 Thin margins at the crossings
-   The run of make crossings on commit 83331fc, with the extracted core, met
-   every row at the 16 crossings (doc/crossings.rst), but two figures are
-   close to their limits. The tuning margin at code 63 is 3.8 % at ff,
-   1.62 V, -40 C with high R and C, and 4.0 % at ss, 1.62 V, -40 C with high
-   R and C (limit 3 %), since the drawn core's wiring lowers f0 at a given
-   code. The X2 phase margin is 45.6 deg at ff, 1.62 V, 105 C with high R
-   and C (limit 45 deg). Neither was run under mismatch at those crossings.
+   The run of make crossings on the extracted core split into units (doc/
+   crossings.rst, commits 255282d and c9e3603 with no circuit change between
+   them) calibrated and locked at all 16 crossings, with Q from 3.56 to 4.43
+   and f0 at most 1.41 % off. It missed one row: the X2 loop keeps 44.6 deg
+   at ff, 1.62 V, 105 C with high R and C (limit 45 deg, was 45.6 deg before
+   the split), and this case stands in signoff/pending. The tuning margin at
+   code 63 is 3.3 % at slow. The long runs (doc/long_runs.rst) also show the
+   latch's kick at 25 to 40 % of the signal it decides on, against the 7 %
+   that the project set for it, with the kick arriving during regeneration,
+   and a failed kick measurement at slow, where the latch outputs did not
+   split within 40 ns. f0 with the code held rises by about 0.028 %/K, where
+   the plan expected -0.026 %/K, and the band-reject null lies about 4 %
+   below the ring-down f0 at tt (1.905 MHz at code 21 in the notch
+   testbench), which note 1.42 explains. None of these is mended yet.
+
+3.8 Notch depth under mismatch
+   The stretch row notch_depth asks for 40 dB at the band-reject null under
+   mismatch on the model. The model gives 25.6 to 29.5 dB over 10 samples at
+   tt (model_notch testbench, CI run on commit 4406e33), and 27.4 dB without
+   mismatch, against 31.2 dB for the extracted top at the same code. The
+   residue at the null comes from the net loop delay and the losses at nodes
+   a and b, so a deeper null needs a lead that follows the loop's delay over
+   the code range (point 3.1). The row gates nothing and is printed.
+

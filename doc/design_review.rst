@@ -11,9 +11,10 @@ Design review
 The plan was reviewed against the specification by reviewers who had no part
 in it. They worked concrete cases by reading and arithmetic, without
 simulation, and reported only faults they could show. A second reading of the
-plan added findings 12 and 13, and the review of the plan's second revision,
+plan added findings 12 and 13, the review of the plan's second revision,
 after the first cut failed at crossings of the range, added findings 14 to
-19. The table below gives each failing case, its
+19, and the review of its third revision, after the drawn core, added
+findings 20 to 24. The table below gives each failing case, its
 severity, the fix taken into the design (or the reason for none) and the
 testbench, row or run that covers it.
 
@@ -33,8 +34,8 @@ testbench, row or run that covers it.
      - serious
      - cmp = 1 means f0 above the clock at the controller's port, and a
        non-inverting kit buffer carries it. Model benches use the same sense.
-     - calibrate (rows function and f0_cal) at every corner. The controller's
-       bench from under- and over-tuned starts comes with the model.
+     - calibrate (rows function and f0_cal) at every corner. logic_bench
+       (sar_bench) from starts whose right codes are 5, 58 and 31.
    * - 2
      - Slow corner, every sample. StrongARM kickback of about 20 mV lands on
        the detector node alone against a 64 mV signal, and a large latch pair
@@ -43,8 +44,8 @@ testbench, row or run that covers it.
      - The detector is AC-coupled into the latch, and both latch inputs see
        equal impedance from a filtered vag tap, so the kick is common-mode.
        The nominal detector lag is nulled by a lead in the RC network.
-     - calibrate (f0_cal) at every corner. A latch bench that records the
-       differential kick is a make target.
+     - calibrate (f0_cal) at every corner. The latch's differential kick at
+       the five corners (make long-runs, doc/long_runs.rst section 4).
    * - 3
      - Typical corner, 10 mismatch samples. Offsets of DDA2, OTA1, the
        detector copy and the latch reach the latch at signal gain, so f0 errs
@@ -60,8 +61,8 @@ testbench, row or run that covers it.
      - moderate
      - C1 and C2 return to vag, so vag is common to the whole filter. The vag
        buffer is stable with that load.
-     - stability (vag buffer loop with its real load). A vag step run is a
-       make target that comes later.
+     - stability (vag buffer loop with its real load). A 20 mV vag step
+       during calibration (make long-runs, section 5).
    * - 5
      - Clean enable with 3 us of bias settling and a 2 us wait. Bit 5 is
        decided on start-up ringing of 18 to 85 mV against a 20 mV signal, and
@@ -81,8 +82,8 @@ testbench, row or run that covers it.
        en low at any time resets.
      - logic_reset row (sar_reset, Icarus): no unknown output from power-up
        with en unknown, through reset, a run and en dropped during
-       calibration. A run that drops en during calibration on transistors is
-       a make target that comes later.
+       calibration. en dropped during calibration on transistors at tt and
+       hot_lowv (make long-runs, section 2).
    * - 7
      - Fast corner. A 100 mVpp calibration square compresses OTA2's gm, so
        the small-signal f0 ends 2 to 2.8 % high (7 to 10 % at the cold
@@ -102,17 +103,18 @@ testbench, row or run that covers it.
        closed by this fix: at ss, 1.62 V, -40 C with low R and C it
        calibrated to code 9 with Q 5.44 and THD 3.64 %. Finding 17 covers the
        fix, and the crossing table (make crossings) records the crossings.
-       On the extracted core (make crossings, commit 83331fc) that crossing
-       calibrates to code 12 with Q 4.41 and THD 1.16 %, and THD is at most
-       1.16 % at all 16 crossings.
+       On the extracted core split into units (make crossings, commits
+       255282d and c9e3603) that crossing calibrates to code 12 with Q 4.03
+       and THD 0.62 %, and THD is at most 1.44 % at all 16 crossings.
    * - 9
      - Calibration at -40 C and use at 105 C. R3's coefficient moves f0 by
        -3.7 % with the code held.
      - serious, no row
      - None in this release. The datasheet gives the drift and a rule to
        recalibrate after a 25 K change.
-     - A run that calibrates at one extreme and measures at the other is a
-       make target that comes later.
+     - Calibration at -40 C and use at 105 C, and the reverse (make
+       long-runs, section 3). The datasheet gives the drift that it
+       measured and the rule to recalibrate.
    * - 10
      - Fast corner. Mirrors sized for the offset budget put 7 to 10 ns of
        delay into the two-integrator loop, and Q reaches 4.7 to 5.0.
@@ -125,7 +127,8 @@ testbench, row or run that covers it.
        3.37.
      - moderate
      - Node losses of 0.4 uS or less at nodes a and b (cascoded outputs).
-     - q_cal row at every corner. The model's port parasitics come later.
+     - q_cal row at every corner. The model bench reads the losses at Z and
+       O from the block runs (gz1, gz2, go1, go2 in its parameter file).
    * - 12
      - Crossings. The DAC range of 2.7 to 1 in current was counted as its
        range in gm, but near an inversion coefficient of 1 it gives only about
@@ -142,9 +145,9 @@ testbench, row or run that covers it.
        rose above about 36, and calibration ended at code 55 with f0 31.4 %
        (ff) and 28.1 % (ss) low. At ff, 1.98 V, -40 C with low R and C it
        ended at code 4. Findings 14 and 16 cover the fix. On the extracted
-       core (make crossings, commit 83331fc) the codes span 6 to 50 over the
-       16 crossings, f0 after calibration is within 1.44 % and f0 rises at
-       every code step checked.
+       core split into units (make crossings, commits 255282d and c9e3603)
+       the codes span 6 to 49 over the 16 crossings, f0 after calibration is
+       within 1.41 % and f0 rises at every code step checked.
    * - 13
      - Typical corner. The loop's excess delay tau_e adds a negative
        conductance at node a. Retuning I_B1 restores Q, but the band-reject
@@ -154,8 +157,8 @@ testbench, row or run that covers it.
      - C2 returns to vag through 800 Ohm, a lead of about 6.4 ns that cancels
        the loop's delay inside the loop. A capacitance at x2 was rejected,
        because the X2 loop must then be slowed by as much as it leads.
-     - function_notch row (transistors, typical). The notch_depth stretch row
-       of the model comes with the model.
+     - function_notch row (transistors, typical). notch_depth stretch row
+       (model_notch, 10 samples).
    * - 14
      - 1.62 V, 105 C, high R and C, every process. The stacks leave
        saturation as the current rises, f0 falls above code 36 and the
@@ -176,8 +179,9 @@ testbench, row or run that covers it.
        standing current in OTA2's fold branches, short and lightly
        degenerated fold mirrors), so the fixed lead falls to 340 Ohm on the
        schematic. The drawn core and the slower X loops add about 0.8 ns,
-       and the lead is 440 Ohm, with Q from 3.86 to 4.41 at the five corners
-       on the extracted core.
+       and the lead is 400 Ohm on the core split into units, with Q from
+       3.65 to 4.24 at the five corners on the extracted core (signoff run,
+       commit f6ed240).
      - q_cal at five corners; q_mismatch (10 samples, the project's own
        row); function_notch.
    * - 16
@@ -187,10 +191,10 @@ testbench, row or run that covers it.
      - serious
      - Base leg of 19 units with the unit raised to 0.9 uA, so the DAC spans
        4.3 to 1 in current. The margins are at least 9 % at every corner on
-       the schematic and at least 4.0 % (slow, code 63) on the extracted
-       core. At the 16 crossings on the extracted core the least is 3.8 %
-       (ff, 1.62 V, -40 C, high R and C, code 63; make crossings, commit
-       83331fc).
+       the schematic and at least 3.3 % (slow, code 63) on the extracted
+       core split into units. At the 16 crossings the least is 3.2 % (ff,
+       1.62 V, -40 C, high R and C, code 63; make crossings, commits 255282d
+       and c9e3603).
      - tuning rows at five corners.
    * - 17
      - cold_rclow. w0 C R1 = 5.9 and x = 0.54, so THD scales to 2.0 to
@@ -215,3 +219,111 @@ testbench, row or run that covers it.
      - Budget of 29 us. The calibrate testbench raises en 10 ns after a
        rising edge of clk_ref.
      - cal_time at five corners (28.99 us on the extracted core).
+   * - 20
+     - tt, code 18. A model filled only from the DVCCTAs' block runs keeps
+       typical R and C and none of the drawn core's wiring, so its f0 sits
+       about 5 % from the extracted core's, and about 17 % at slow.
+     - serious
+     - The model bench takes R1 to R3 and the lead from the extracted core's
+       resistor segments simulated at the corner, C1 and C2 from its MIM
+       units at the corner, the wiring capacitance at a, b, c, x1, x2 and the
+       lead from its extracted capacitors, and gm2 against code from the DAC
+       and bias driving the DVCCTAs.
+     - model_f0 at five corners (0.35 to 0.80 %, CI run on commit
+       6584256, model against the extracted top).
+   * - 21
+     - tt. Without the 400 Ohm lead and the node losses, the model's net
+       loop delay is +3.5 ns, its Q 4.65 against 3.86 and its notch 15 dB
+       against 35.8 dB.
+     - serious
+     - The lead, the losses at nodes a and b and one pole of excess phase
+       per DVCCTA (from the block runs' phase at 2 MHz) are in the model. The
+       model bench prints the model's depth beside the extracted top's at
+       the same code.
+     - model bench (model_q row of the project, depths side by side);
+       notch_depth (model_notch).
+   * - 22
+     - Over-tuned start. gm1 = k gm2 ignores OTA1's degeneration, so the
+       model's Q is 3.2 where the circuit holds 4.1, and a linear model gives
+       no distortion.
+     - serious
+     - gm1 = r gm2 / (1 + r gm2 Rs) in the model, with r and Rs fitted to
+       the block runs' gm1 and gm2 over the 64 codes. Each OTA output has a
+       tanh limit whose range comes from the block runs at 0.3 V.
+     - model bench at five corners; band-pass THD against amplitude on the
+       model (make model-runs).
+   * - 23
+     - Centred start, code 31. The model's band-pass lags at f0 and the
+       square's harmonics add 1/(8 Q^2), so the sampled sign flips about 3 %
+       from w0 and a correct controller ends about 4 codes from the code of
+       the equation.
+     - serious
+     - sar_bench finds the right code from its own fixed-code runs of the
+       same sampled sign and requires the final code to equal it. The DAC
+       law and the model's typical values are typed into the bench.
+     - logic_bench; the fault sar_cmp_inverted.
+   * - 24
+     - A planted slip inside a DVCCTA drawn in both schematic and layout
+       moves the model and the extracted top alike, so model_f0 does not
+       move.
+     - serious
+     - The circuit fault is a slip in DVCCTA2's schematic only (the Z source
+       units at half width), which the block runs read and the drawn core
+       does not.
+     - the fault dvccta2_z_copy_half (caught by spec:model_f0 with 8.3 to
+       12.6 % at the five corners, CI run on commit 6584256).
+
+2 Review of the drawn core
+--------------------------
+
+The drawn core was reviewed against the specification and the plan after it
+met every transistor row at the five corners and the 16 crossings. The review
+found four points that do not stand as the specification and the plan ask.
+They are listed in the following table with the fix and the run that now
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The Y and X pairs of both DDAs, OTA1's pair and DVCCTA1's tail
+       mirror were drawn side by side, and DVCCTA1's X and Z copies
+       adjacent, because half a device fell under the 7 um model bin. The
+       pending list named only R3.
+     - moderate
+     - Every pair, tail mirror and ratio mirror of both DVCCTAs is split
+       into unit instances in the schematic and drawn in common centroid
+       with dummies, the diode in the unit of its outputs (layout notes,
+       section 3). What stays apart is listed under core_layout in
+       signoff/pending.
+     - LVS of biquad_core; core_notch; every row of signoff/biquad.toml on
+       the extracted core, with lp_offset, f0_mismatch and q_mismatch under
+       mismatch; offset with 200 samples (make long-runs).
+   * - D2
+     - biquad_bias and biquad_latch opened as rows of devices joined by
+       labels, not as circuits.
+     - minor
+     - Both are redrawn as wired circuits with a size reason at each device.
+       netgen matches each new netlist uniquely against the old one.
+     - make netlist and every testbench that uses the two blocks.
+   * - D3
+     - cold_rclow, 10 mismatch samples of the calibrate testbench on commit
+       9a5df60: Q from 4.08 to 4.91, six samples above 4.6.
+     - serious
+     - Larger DDA1 tails and OTA1 tail mirror, an OTA1 pair of W/L 92 and a
+       400 Ohm lead at C2 (design notes 1.40).
+     - q_mismatch (project row, 10 samples at tt and at cold_rclow).
+   * - D4
+     - The runs too long for CI (en dropped during calibration, temperature
+       drift with the code held, the latch's kick, a vag step, mismatch at
+       every corner) had no make target.
+     - moderate
+     - make long-runs writes doc/long_runs.rst, a generated record with the
+       commit and command of every run, failures included.
+     - make long-runs, outside CI.

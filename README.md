@@ -43,46 +43,65 @@ calibration.
 
 ## 2 Results
 
-Every figure below comes from the extracted core (layout/biquad_core.tcl,
+Every figure below comes from one whole `signoff run signoff/biquad.toml` in
+CI on a fresh clone of commit 4406e33, with KLU as ngspice's solver. The
+transistor rows simulate the extracted core (layout/biquad_core.tcl,
 capacitance only) with the other leaf cells from xschem, the top in SPICE and
-the controller in Icarus through d_cosim, in the whole `signoff run
-signoff/biquad.toml` of the CI run on a fresh clone of commit 0364418, with
-KLU as ngspice's solver. No figure comes from the model, which is not built
-yet. The corners are tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V,
-105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
-cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 22,
-49, 7, 44 and 12.
+the controller in Icarus through d_cosim. The model rows come from the
+Verilog-A model (veriloga/biquad.va), whose parameters the model bench takes
+from block runs at each corner, against the extracted top. The corners are
+tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff,
+1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
+cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 21,
+49, 7, 45 and 12. The run ended SIGNOFF OPEN, with one row of the project's
+own open (model_q, below), and biquad_core ended SIGNOFF PASS (DRC, LVS,
+extraction, core_notch).
 
 The rows of the specification and of the project are listed in the following
 table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.59 % | 0.43 % | 0.21 % | 0.88 % | 1.43 % | calibrate |
+| f0_cal, f0 error after calibration | at most 3 % | 0.54 % | 0.72 % | 0.26 % | 1.30 % | 1.38 % | calibrate |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
-| q_cal | 3.4 to 4.6 | 3.86 | 3.91 | 4.08 | 4.08 | 4.41 | calibrate |
-| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.408 uA | | | | | offset |
-| f0_mismatch, worst of 10 samples | at most 4 % | 0.67 % | | | | | calibrate |
-| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.69 to 4.17 | | | | | calibrate |
-| thd_bp | at most 2 % | 0.21 % | 0.16 % | 0.35 % | 0.42 % | 1.16 % | thd |
+| q_cal | 3.4 to 4.6 | 3.65 | 3.73 | 3.91 | 4.24 | 4.03 | calibrate |
+| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.377 uA | | | | | offset |
+| f0_mismatch, worst of 10 samples | at most 4 % | 1.88 % | | | | | calibrate |
+| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.42 to 3.84 | | | | 3.54 to 4.46 | calibrate |
+| thd_bp | at most 2 % | 0.18 % | 0.19 % | 0.33 % | 0.51 % | 0.62 % | thd |
 | power | at most 0.7 mW | 0.655 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
-| function_notch | at least 20 dB | 41.2 dB | | | | | notch |
-| stability, worst phase margin | at least 45 deg | 51.9 deg | 52.5 deg | 50.3 deg | 48.0 deg | 58.3 deg | stability |
-| startup | at most 3 us | 1.47 us | 2.57 us | 1.34 us | 1.81 us | 2.53 us | startup |
-| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 30.7 % | 45.2 % | 16.2 % | 42.2 % | 22.2 % | tuning |
-| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 29.3 % | 4.0 % | 57.0 % | 6.9 % | 45.9 % | tuning |
+| function_notch, code 21 | at least 20 dB | 31.4 dB | | | | | notch |
+| stability, worst phase margin | at least 45 deg | 50.4 deg | 49.9 deg | 49.0 deg | 47.1 deg | 54.8 deg | stability |
+| startup | at most 3 us | 1.99 us | 2.56 us | 1.55 us | 1.81 us | 2.49 us | startup |
+| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 31.3 % | 45.6 % | 16.9 % | 42.7 % | 23.0 % | tuning |
+| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 28.4 % | 3.3 % | 55.8 % | 5.4 % | 44.5 % | tuning |
 | tuning_monotonic (project) | 1 | 1 | 1 | 1 | 1 | 1 | tuning |
-| model_f0, notch_depth, logic_bench, logic_setup, logic_hold, logic_route | | | | | | | not built |
-| logic_reset | 0 | 0 | | | | | sar_reset (Icarus) |
+| model_f0, model f0 against the extracted top | at most 3 % | 0.57 % | 0.69 % | 0.52 % | 0.35 % | 0.80 % | model |
+| model_q (project), model Q at its own code | 3.4 to 4.6 | 3.71 | 3.83 | 3.83 | 4.71, open | 3.89 | model |
+| notch_depth (stretch), model, 10 samples | at least 40 dB | 25.6 to 29.5 dB | | | | | model_notch |
+| logic_bench, failed checks | 0 | 0 | | | | | sar_bench |
+| logic_reset, unknown outputs | 0 | 0 | | | | | sar_reset (Icarus) |
+| logic_setup, slow and fast, 5 % derate | at least 0 ns | 47.9 ns | | | | | sar_flow |
+| logic_hold, slow and fast, 5 % derate | at least 0 ns | 0.24 ns | | | | | sar_flow |
+| logic_route, routing and DRC violations | 0 | 0 | | | | | sar_flow |
 
-The extracted core
-lowers f0 at a given code, so the tuning margin at code 63 is thin at slow.
-The crossings of the range are recorded in doc/crossings.rst, from the run of
-make crossings on commit 83331fc with the extracted core: every row held at
-all 16 crossings. The thinnest figures there are the tuning margin at code 63,
-3.8 % at ff, 1.62 V, -40 C with high R and C (limit 3 %), and the phase margin,
-45.6 deg at ff, 1.62 V, 105 C with high R and C (limit 45 deg).
+The model's Q at hot_lowv misses the project's own row. The model bench
+evaluates it at the code where the model's band-reject null lies nearest
+2.000 MHz, six steps above the code to which the circuit calibrates, and the
+extracted top gives 4.85 there, so the miss belongs to the circuit at that
+code and not to the model. It stands in signoff/pending with its analysis,
+and note 1.42 of the design notes records three trials. The four planted faults are each
+caught by the check they aim at: R3's length slipped by a decimal point in
+the core (tuning_high), DVCCTA2's Z source units at half width in its
+schematic only (model_f0), cmp inverted in the controller (logic_bench), and
+R1 strapped to x1 in the layout (LVS of signoff/biquad_core.toml). The CI run
+took 1352 s on 8 cores that it shared with other simulations.
+
+The datasheet (doc/datasheet.rst) gives these figures with the plots. The
+crossings of the range are recorded in doc/crossings.rst, and the long runs
+on transistors and on the model in doc/long_runs.rst, each with the commit of
+its runs.
 
 ## 3 Pins
 
@@ -109,18 +128,23 @@ The project is laid out as follows.
 | xschem/ | leaf cells: biquad_dvccta1, biquad_dvccta2, biquad_dac, biquad_bias, biquad_vag, biquad_mux, biquad_latch |
 | netlist/ | biquad_core and biquad_top in SPICE |
 | layout/ | biquad_core drawn in Magic from the PDK's device generators |
+| veriloga/ | biquad, the Verilog-A model of the filter, compiled by OpenVAF |
 | rtl/ | biquad_sar, the calibration controller |
-| bench/ | ngspice testbenches and the d_cosim wrapper of the controller |
-| scripts/ | Tcl measurements (ring-down f0 and Q, THD, settling time) and the crossing runs |
-| tests/ | tcltest cases of the measurements; tests/cases holds inputs written for them |
+| flow/ | the controller's settings for the PDK's stock OpenROAD flow |
+| bench/ | ngspice testbenches, the d_cosim wrapper of the controller, the model's block runs (bench/model), the controller's testbench decks, the long runs (bench/long) and the plot runs (bench/plots) |
+| scripts/ | Tcl measurements (ring-down f0 and Q, THD, settling time), the model bench, the controller's testbench and flow script, the crossing runs, the long runs and the plots |
+| tests/ | tcltest cases of the measurements and scripts; tests/cases holds inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the specification's locked limits and the pending list |
 | crossings/ | configuration of the crossing runs, kept out of CI |
-| doc/ | design review table, design notes, crossing table and the core's layout |
+| long_runs/ | configuration of the long runs on transistors, kept out of CI |
+| plots/ | configuration of the datasheet's plot runs, kept out of CI |
+| doc/ | datasheet, design review table, design notes, crossing table, long-run record, the core's layout notes and the plots |
 
 ## 5 Use
 
-The machine image carries ngspice, xschem, Icarus Verilog, Tcl with tcllib,
-the sky130A PDK under $PDK_ROOT and the sign-off tool `signoff`, which the
+The machine image carries ngspice, xschem, Icarus Verilog, Magic, Netgen,
+OpenVAF, the OpenROAD flow scripts under $FLOW_HOME, Tcl with tcllib, the
+sky130A PDK under $PDK_ROOT and the sign-off tool `signoff`, which the
 project needs and does not ship. Two commands do the rest on a fresh machine.
 
     make calibrate     # calibration at tt: prints f0, Q and the final code
@@ -137,8 +161,24 @@ everything that failed stands in signoff/pending, which lists every row and
 part of the specification that is not met or not built yet, with its reason.
 
 The crossings of the specified range are run outside CI, because they take
-about three and a half CPU-hours. `make crossings` runs the calibrate, thd, stability,
+about four CPU-hours. `make crossings` runs the calibrate, thd, stability,
 startup and tuning testbenches at all 16 combinations of process (ss, ff),
 supply, temperature and passives, JOBS (6) simulations at a time, and writes
 the generated table doc/crossings.rst. BENCHES and CORNERS, as comma lists,
 rerun a subset.
+
+`make model-runs` runs the long cases on the model outside CI (band-pass
+THD against amplitude, a long spectrum and calibration from seven starts) in
+about 20 s, and writes section 8 of doc/long_runs.rst. `make plots` runs the
+plot testbenches on transistors, about four minutes, and draws the
+datasheet's plots into doc/ with gnuplot, which it installs from Debian's
+gnuplot-nox where it is missing. `make sar-bench` and `make sar-flow` run the
+controller's testbench around the model and its OpenROAD flow, as the
+sign-off does.
+
+`make long-runs` runs the long cases on transistors, also outside CI: en
+dropped during calibration, a code held across the temperature range, the
+latch's kick on its inputs, a vag step during calibration, 10 mismatch samples
+of calibrate at each corner and 200 samples of the low-pass offset. It writes
+the generated record doc/long_runs.rst. RUNS reruns a subset, and SAMPLES sets
+a smaller sample count for a quick proof of the mismatch paths.
