@@ -65,7 +65,7 @@ bench bench/core_notch.sp feeds the core from PTAT current sources at the
 currents of code 21, the code at which the extracted core calibrates at tt
 (bias1 and bias2 5.28 uA, ib1 6.17 uA, ib2 37.1 uA at 27 C, each with
 10 MOhm in parallel), drives fin through 1 kOhm and loads the outputs with
-5 kOhm to mid-supply. The results of that run on commit e953230, extracted
+5 kOhm to mid-supply. The results of that run on commit 06b5dd6, extracted
 layout, are listed in the following table.
 
 ===================  ===========================================  ============

@@ -101,13 +101,13 @@ the specified range: tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R
 and C), fast (ff, 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C,
 high R and C) and cold_rclow (ss, 1.62 V, -40 C, low R and C). The 16
 crossings of process, supply, temperature and passives between them were
-run outside CI (make crossings on commits 255282d and c9e3603, the same
-circuit) and held every row but one phase margin, which section 11 names.
+run outside CI (make crossings on commit 06b5dd6) and held every row but
+one phase margin, which section 11 names.
 
 Every figure in the following table comes from transistors, with the filter
 core extracted from its layout (capacitance only), the other blocks from
 their schematics and the controller in Icarus through d_cosim, in the
-signoff run of signoff/biquad.toml in CI on commit 4406e33. qsel is 01.
+signoff run of signoff/biquad.toml on a clean clone of commit 06b5dd6. qsel is 01.
 
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 Parameter                           Limit             tt          slow        fast        hot_lowv    cold_rclow  Testbench
@@ -194,8 +194,8 @@ to reset, and the next rise of en starts a new calibration.
 
 The calibration's figures are given in the following table. They come from
 the calibrate testbench (transistors, extracted core, the controller in
-Icarus through d_cosim) in the signoff run of signoff/biquad.toml in CI on
-commit 4406e33, with en raised 10 ns after a rising edge of clk_ref, the
+Icarus through d_cosim) in the signoff run of signoff/biquad.toml on a clean
+clone of commit 06b5dd6, with en raised 10 ns after a rising edge of clk_ref, the
 phase that gives the longest time to done.
 
 ================================  ==========  ==========  ==========  ==========  ==========
@@ -216,7 +216,7 @@ lies from 1 to 62 and f0 is within two such steps of 2.000 MHz.
 
 The plot shows the code and the band-pass current against time during a
 calibration at tt (calibration testbench of plots/biquad_plots.toml, through
-`make plots` on commit 7932239, transistors with the extracted core). The code steps through
+`make plots` on commit 06b5dd6, transistors with the extracted core). The code steps through
 32, 16, 24, 20, 22 and 21, and a 10 mV input step at 34 us starts the
 ring-down from which f0 and Q are taken.
 
@@ -226,7 +226,7 @@ f0 rises with the code at every corner, as a successive approximation needs,
 and 2.000 MHz lies inside the range with margin at both ends. The plot gives
 f0 (the band-reject null) of the extracted top against the code at the five
 corners (f0_code testbench of plots/biquad_plots.toml, through `make
-plots` on commit 7932239).
+plots` on commit 06b5dd6).
 
 The calibration was also run outside CI in the following cases (make
 long-runs and make model-runs, recorded in "Long runs on transistors",
@@ -245,7 +245,7 @@ following table gives the band-pass Q (from the -3 dB width of out_bp) at tt
 with the code held at 21, the code to which the extracted core calibrates
 at tt (qsel testbench of plots/biquad_plots.toml, transistors with the
 extracted core, `signoff sim plots/biquad_plots.toml qsel --corner tt` on
-commit 7932239).
+commit 06b5dd6).
 
 ====  ==========
 qsel  Q at tt
@@ -265,10 +265,9 @@ figure of this datasheet is given.
 
 Mismatch moves f0 and Q after calibration. The following table gives the
 calibrate testbench with 10 mismatch samples at each corner (make long-runs,
-"Long runs on transistors", section 6, transistors with the extracted core, commits
-c9e3603 and f6ed240, before the model was added and with the same circuit).
-The rows f0_mismatch (at tt) and q_mismatch (at tt and cold_rclow) hold the
-same samples in CI.
+"Long runs on transistors", section 6, transistors with the extracted core,
+commit 06b5dd6). The rows f0_mismatch (at tt) and q_mismatch (at tt and
+cold_rclow) hold the same samples in CI.
 
 ==========  =====  ============  ========================  ====  ============
 Corner      Code   Sample codes  Worst f0 error, samples   Q     Sample Q
@@ -290,7 +289,8 @@ section 7), against 0.5 uA.
 The calibration does not follow temperature afterwards. The following table
 gives f0 (the band-reject null) with the code held from a calibration at one
 end of the temperature range, at typical process and 1.80 V (make long-runs,
-"Long runs on transistors", section 3, transistors with the extracted core).
+"Long runs on transistors", section 3, transistors with the extracted core,
+commit 06b5dd6).
 
 =============  =======  ====  ===============  ===============  =========  ===========
 Calibrated at  Held at  Code  f0 at cal (MHz)  f0 held (MHz)    Drift (%)  Drift (%/K)
@@ -312,7 +312,7 @@ that R3's coefficient alone would give, and its cause has not been traced.
 ==========================
 
 The responses of the three outputs at tt are plotted below (response testbench
-of plots/biquad_plots.toml through `make plots` on commit 7932239, transistors
+of plots/biquad_plots.toml through `make plots` on commit 06b5dd6, transistors
 with the extracted core, code 21). The band-pass peak lies at 1.995 MHz and
 the band-reject null at 1.905 MHz. The null lies below the pole because the
 delay of OTA1 and node c in the damping loop acts as a negative capacitance at

@@ -375,7 +375,7 @@ CI.
 
    Attempt 5. The lead at C2 is 400 Ohm (two 13.05 um segments, was
    440 Ohm), which raises Q at every corner by a little more at tt than at
-   cold_rclow. The whole signoff run on commit f6ed240 gave Q 3.65, 3.73, 3.91,
+   cold_rclow. The whole signoff run on commit 06b5dd6 gave Q 3.65, 3.73, 3.91,
    4.24 and 4.03 at the five corners, with 10 samples from 3.42 to 3.84 at
    tt and from 3.54 to 4.46 at cold_rclow, every one inside 3.4 to 4.6 (the
    project's row q_mismatch, which now samples both corners). The margin at
@@ -400,7 +400,7 @@ CI.
    The model bench puts its code where the model's band-reject null lies
    nearest 2.000 MHz. At hot_lowv that is code 51, six steps above the code 45
    to which the extracted core calibrates, and the model's Q there is 4.71
-   (model bench at hot_lowv, CI run on commit 4406e33), against 4.6 for the
+   (model bench at hot_lowv, signoff run on commit 06b5dd6), against 4.6 for the
    project's model_q row. The extracted top agrees: its band-pass gives a Q of
    4.85 at code 51 (the same run) and 4.30 at code 45 (the bench's deck of the
    top, top_ac.sp, run by hand with the code bits set to 45). The null lies
@@ -533,7 +533,7 @@ CI.
    The model's Q is taken from the ring-down of a 10 mV input step with the
    measurement code of the calibrate testbench, so it is the Q of the pole
    pair, as q_cal is. The -3 dB width of the band-pass gives the same Q
-   within 0.2 % at tt and hot_lowv (model bench, CI run on commit 4406e33),
+   within 0.2 % at tt and hot_lowv (model bench, signoff run on commit 06b5dd6),
    and the bench prints both.
 
 2.19 Controller testbench
@@ -591,7 +591,8 @@ CI.
    In a clone under a folder with capital letters, the closed-loop run of
    sar_bench waited for ever: ngspice lowers the case of a .model line, so
    d_cosim handed Icarus a path that does not exist, and Icarus stopped while
-   ngspice kept waiting (CI run on a clone of commit 16550c5). The bench now
+   ngspice kept waiting (seen in a CI run on an earlier state of
+   the bench that the history no longer holds). The bench now
    copies the controller's design into each run folder as controller.vvp and
    names it relative to the deck, as the sign-off tool does for the calibrate
    testbench.
@@ -642,9 +643,8 @@ They stay open for the next design pass.
 
 3.7 Thin margins at the crossings
    The run of make crossings on the extracted core split into units (doc/
-   crossings.rst, commits 255282d and c9e3603 with no circuit change between
-   them) calibrated and locked at all 16 crossings, with Q from 3.56 to 4.43
-   and f0 at most 1.41 % off. It missed one row: the X2 loop keeps 44.6 deg
+   crossings.rst, commit 06b5dd6) calibrated and locked at all 16
+   crossings, with Q from 3.56 to 4.43 and f0 at most 1.41 % off. It missed one row: the X2 loop keeps 44.6 deg
    at ff, 1.62 V, 105 C with high R and C (limit 45 deg, was 45.6 deg before
    the split), and this case stands in signoff/pending. The tuning margin at
    code 63 is 3.3 % at slow. The long runs (doc/long_runs.rst) also show the
@@ -656,10 +656,25 @@ They stay open for the next design pass.
    below the ring-down f0 at tt (1.905 MHz at code 21 in the notch
    testbench), which note 1.42 explains. None of these is mended yet.
 
+   One trial on the X2 margin was run on a working copy of commit 06b5dd6
+   and is not built. With CD1 of DVCCTA2 at 13/13 um (about 340 fF, was
+   12/12 um) in its schematic and in the layout, the X2 loop keeps 47.4 deg
+   at that crossing (make crossings BENCHES=stability CORNERS=
+   ff_1v62_105_rchigh), and the worst margins at the five corners are 50.4,
+   49.9, 51.6, 48.5 and 54.8 deg (stability testbench at each corner). The
+   slower loop raises Q after calibration: 3.71 at tt with 10 samples from
+   3.44 to 3.88, 4.33 at hot_lowv (code 45) and 4.11 at cold_rclow with 10
+   samples from 3.58 to 4.45, with f0 0.55, 1.30 and 1.39 % high (calibrate
+   testbench, extracted core). The calibrate testbench at slow and fast, the
+   thd, startup, tuning, notch and offset testbenches, the model bench, the
+   other crossings and the long runs were not run on it, and the higher Q at
+   hot_lowv moves the model's Q there further from the project's row, so the
+   change waits for a whole run of all of them.
+
 3.8 Notch depth under mismatch
    The stretch row notch_depth asks for 40 dB at the band-reject null under
    mismatch on the model. The model gives 25.6 to 29.5 dB over 10 samples at
-   tt (model_notch testbench, CI run on commit 4406e33), and 27.4 dB without
+   tt (model_notch testbench, signoff run on commit 06b5dd6), and 27.4 dB without
    mismatch, against 31.2 dB for the extracted top at the same code. The
    residue at the null comes from the net loop delay and the losses at nodes
    a and b, so a deeper null needs a lead that follows the loop's delay over

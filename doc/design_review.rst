@@ -103,8 +103,8 @@ testbench, row or run that covers it.
        closed by this fix: at ss, 1.62 V, -40 C with low R and C it
        calibrated to code 9 with Q 5.44 and THD 3.64 %. Finding 17 covers the
        fix, and the crossing table (make crossings) records the crossings.
-       On the extracted core split into units (make crossings, commits
-       255282d and c9e3603) that crossing calibrates to code 12 with Q 4.03
+       On the extracted core split into units (make crossings, commit
+       06b5dd6) that crossing calibrates to code 12 with Q 4.03
        and THD 0.62 %, and THD is at most 1.44 % at all 16 crossings.
    * - 9
      - Calibration at -40 C and use at 105 C. R3's coefficient moves f0 by
@@ -145,7 +145,7 @@ testbench, row or run that covers it.
        rose above about 36, and calibration ended at code 55 with f0 31.4 %
        (ff) and 28.1 % (ss) low. At ff, 1.98 V, -40 C with low R and C it
        ended at code 4. Findings 14 and 16 cover the fix. On the extracted
-       core split into units (make crossings, commits 255282d and c9e3603)
+       core split into units (make crossings, commit 06b5dd6)
        the codes span 6 to 49 over the 16 crossings, f0 after calibration is
        within 1.41 % and f0 rises at every code step checked.
    * - 13
@@ -181,7 +181,7 @@ testbench, row or run that covers it.
        schematic. The drawn core and the slower X loops add about 0.8 ns,
        and the lead is 400 Ohm on the core split into units, with Q from
        3.65 to 4.24 at the five corners on the extracted core (signoff run,
-       commit f6ed240).
+       commit 06b5dd6).
      - q_cal at five corners; q_mismatch (10 samples, the project's own
        row); function_notch.
    * - 16
@@ -193,8 +193,8 @@ testbench, row or run that covers it.
        4.3 to 1 in current. The margins are at least 9 % at every corner on
        the schematic and at least 3.3 % (slow, code 63) on the extracted
        core split into units. At the 16 crossings the least is 3.2 % (ff,
-       1.62 V, -40 C, high R and C, code 63; make crossings, commits 255282d
-       and c9e3603).
+       1.62 V, -40 C, high R and C, code 63; make crossings, commit
+       06b5dd6).
      - tuning rows at five corners.
    * - 17
      - cold_rclow. w0 C R1 = 5.9 and x = 0.54, so THD scales to 2.0 to
@@ -229,8 +229,8 @@ testbench, row or run that covers it.
        units at the corner, the wiring capacitance at a, b, c, x1, x2 and the
        lead from its extracted capacitors, and gm2 against code from the DAC
        and bias driving the DVCCTAs.
-     - model_f0 at five corners (0.35 to 0.80 %, CI run on commit
-       6584256, model against the extracted top).
+     - model_f0 at five corners (0.35 to 0.80 %, signoff run on
+       commit 06b5dd6, model against the extracted top).
    * - 21
      - tt. Without the 400 Ohm lead and the node losses, the model's net
        loop delay is +3.5 ns, its Q 4.65 against 3.86 and its notch 15 dB
@@ -271,7 +271,7 @@ testbench, row or run that covers it.
        units at half width), which the block runs read and the drawn core
        does not.
      - the fault dvccta2_z_copy_half (caught by spec:model_f0 with 8.3 to
-       12.6 % at the five corners, CI run on commit 6584256).
+       12.6 % at the five corners, signoff run on commit 06b5dd6).
 
 2 Review of the drawn core
 --------------------------

@@ -43,13 +43,14 @@ calibration.
 
 ## 2 Results
 
-Every figure below comes from one whole `signoff run signoff/biquad.toml` in
-CI on a fresh clone of commit 4406e33, with KLU as ngspice's solver. The
-transistor rows simulate the extracted core (layout/biquad_core.tcl,
-capacitance only) with the other leaf cells from xschem, the top in SPICE and
-the controller in Icarus through d_cosim. The model rows come from the
-Verilog-A model (veriloga/biquad.va), whose parameters the model bench takes
-from block runs at each corner, against the extracted top. The corners are
+Every figure below comes from one whole `signoff run signoff/biquad.toml`, the
+command that CI runs, on a clean clone of commit 06b5dd6, with KLU as
+ngspice's solver. The transistor rows simulate the extracted core
+(layout/biquad_core.tcl, capacitance only) with the other leaf cells from
+xschem, the top in SPICE and the controller in Icarus through d_cosim. The
+model rows come from the Verilog-A model (veriloga/biquad.va), whose
+parameters the model bench takes from block runs at each corner, against the
+extracted top. The corners are
 tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff,
 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
 cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 21,
@@ -95,8 +96,9 @@ and note 1.42 of the design notes records three trials. The four planted faults 
 caught by the check they aim at: R3's length slipped by a decimal point in
 the core (tuning_high), DVCCTA2's Z source units at half width in its
 schematic only (model_f0), cmp inverted in the controller (logic_bench), and
-R1 strapped to x1 in the layout (LVS of signoff/biquad_core.toml). The CI run
-took 1352 s on 8 cores that it shared with other simulations.
+R1 strapped to x1 in the layout (LVS of signoff/biquad_core.toml). That
+run shared the machine's 8 cores with the crossing and long runs, so its
+wall time does not stand for CI's.
 
 The datasheet (doc/datasheet.rst) gives these figures with the plots. The
 crossings of the range are recorded in doc/crossings.rst, and the long runs
