@@ -597,6 +597,17 @@ CI.
    names it relative to the deck, as the sign-off tool does for the calibrate
    testbench.
 
+2.25 Runs on a shared machine
+   The runs behind the docs of commit 06b5dd6 (the whole signoff run, make
+   crossings, make long-runs and make plots) first ran at once, with a load
+   of up to 40 on 8 cores. Calibrate runs then took 22 minutes of wall time
+   against about 3.5 alone, close to the 30 minutes after which signoff
+   stops a run, and a calibrate run at hot_lowv started at the lowest
+   priority beside them was stopped at that limit. The runs were then spread
+   so that about 12 to 15 threads ran at once, and every run that the docs
+   cite ended within the limit. The 30 minutes stand; the fix is to keep the
+   threads near the number of cores.
+
 3 Open points
 -------------
 
@@ -660,8 +671,9 @@ They stay open for the next design pass.
    and is not built. With CD1 of DVCCTA2 at 13/13 um (about 340 fF, was
    12/12 um) in its schematic and in the layout, the X2 loop keeps 47.4 deg
    at that crossing (make crossings BENCHES=stability CORNERS=
-   ff_1v62_105_rchigh), and the worst margins at the five corners are 50.4,
-   49.9, 51.6, 48.5 and 54.8 deg (stability testbench at each corner). The
+   ff_1v62_105_rchigh, extracted core), and the worst margins at the five
+   corners are 50.4, 49.9, 51.6, 48.5 and 54.8 deg (stability testbench at
+   each corner, extracted core). The
    slower loop raises Q after calibration: 3.71 at tt with 10 samples from
    3.44 to 3.88, 4.33 at hot_lowv (code 45) and 4.11 at cold_rclow with 10
    samples from 3.58 to 4.45, with f0 0.55, 1.30 and 1.39 % high (calibrate
