@@ -120,9 +120,10 @@ crossings: all layout
 # ------------------------------------------------------------------------------
 # Long runs on transistors, outside CI
 # ------------------------------------------------------------------------------
-# The full set is 19 runs on one thread each. The mismatch runs hold 55
-# calibrations and the offset run 200 samples, about five CPU-hours in all
-# with the extracted core, and JOBS runs go at once. RUNS (a comma list of
+# The full set is 31 runs. The mismatch runs hold 55 calibrations and the
+# offset run 200 samples on four threads each, the others one thread each,
+# and the drift group adds 8 calibrations and 8 fixed-code AC runs, about six
+# CPU-hours in all with the extracted core. JOBS runs go at once. RUNS (a comma list of
 # runs or groups) reruns a subset, and SAMPLES sets a smaller sample count to
 # prove the mismatch paths. doc/long_runs.rst is then written again from every
 # run in build/long_runs.

@@ -23,6 +23,15 @@ namespace eval long_runs {
 
     variable sign_off_corners {tt slow fast hot_lowv cold_rclow}
 
+    # Drift cases, each with its corners at the temperatures below
+    variable drift_cases {
+        tt        {tt_m40 tt tt_105}
+        ss_rchigh {slow ss_1v62_27_rchigh hot_lowv}
+        ss_rclow  {cold_rclow ss_1v62_27_rclow ss_1v62_105_rclow}
+        ff_rclow  {ff_1v98_m40_rclow ff_1v98_27_rclow fast}
+    }
+    variable drift_temperatures {-40 27 105}
+
     # Section 8 of the page comes from scripts/model_runs.tcl between these
     # lines and is kept as it stands.
     variable model_begin ".. model runs begin"
@@ -61,11 +70,19 @@ proc long_runs::run {name group config bench corner samples args} {
         samples $samples at [long_runs::get $args at {}] source [long_runs::get $args source ""]
 }
 
+# Held runs of one drift case: suffix, calibration corner and the corners
+# of the held code, the calibration corner first
+proc long_runs::drift_labels {corners} {
+    list m40 [lindex $corners 0] $corners \
+        105 [lindex $corners end] [concat [lindex $corners end] [lrange $corners 0 end-1]]
+}
+
 # The sample-heavy runs come first, so that JOBS slots stay busy to the end.
 proc long_runs::plan {samples} {
     variable long_config
     variable signoff_config
     variable sign_off_corners
+    variable drift_cases
 
     set runs {}
     foreach corner $sign_off_corners {
@@ -77,8 +94,10 @@ proc long_runs::plan {samples} {
     foreach corner {tt hot_lowv} {
         lappend runs [long_runs::run en_drop_$corner en_drop $long_config en_drop $corner 0]
     }
-    foreach {label corner} {m40 tt_m40 105 tt_105} {
-        lappend runs [long_runs::run drift_cal_$label drift $long_config calibrate $corner 0]
+    dict for {case corners} $drift_cases {
+        foreach {label corner held} [long_runs::drift_labels $corners] {
+            lappend runs [long_runs::run drift_cal_${case}_$label drift $long_config calibrate $corner 0]
+        }
     }
     lappend runs [long_runs::run vag_step vag_step $long_config vag_step tt 0]
     lappend runs [long_runs::run vag_still vag_step $long_config vag_step tt 0 at {host_step=0}]
@@ -86,10 +105,11 @@ proc long_runs::plan {samples} {
         lappend runs [long_runs::run kick_$corner kick $long_config kick $corner 0]
     }
 
-    # Each held code is measured at the other end of the range and at its own.
-    foreach {label corners} {m40 tt_m40,tt_105 105 tt_105,tt_m40} {
-        lappend runs [long_runs::run drift_$label drift $long_config drift $corners 0 \
-            source drift_cal_$label]
+    dict for {case corners} $drift_cases {
+        foreach {label corner held} [long_runs::drift_labels $corners] {
+            lappend runs [long_runs::run drift_${case}_$label drift $long_config drift [join $held ,] 0 \
+                source drift_cal_${case}_$label]
+        }
     }
     return $runs
 }
@@ -172,13 +192,13 @@ proc long_runs::rows {path} {
     return $rows
 }
 
-# Temperatures of the corners by name
-proc long_runs::temperatures {path} {
-    set temperatures {}
+# Corners by name, each as its entry in the configuration
+proc long_runs::corners {path} {
+    set corners {}
     foreach corner [long_runs::get [long_runs::read_toml $path] corner {}] {
-        dict set temperatures [dict get $corner name] [dict get $corner temp]
+        dict set corners [dict get $corner name] $corner
     }
-    return $temperatures
+    return $corners
 }
 
 proc long_runs::limit {rows name key} {
@@ -257,7 +277,7 @@ proc long_runs::figures {records rows} {
 }
 
 proc long_runs::parse_log {text} {
-    set log [dict create commit "" command "" exit "" message ""]
+    set log [dict create commit "" command "" exit "" message "" verdicts {}]
     if {[regexp -line {^long_runs: commit (.+)$} $text - commit]} {
         dict set log commit $commit
     }
@@ -275,21 +295,28 @@ proc long_runs::parse_log {text} {
     } elseif {[regexp -line {^row \S+, not measured: (.+)$} $text - message]} {
         dict set log message $message
     }
+
+    # Lines of signoff sim on its rows, by row
+    set verdicts {}
+    foreach {- row line} [regexp -all -inline -line {^row ([^,\s]+), (.*)$} $text] {
+        dict lappend verdicts $row $line
+    }
+    dict set log verdicts $verdicts
     return $log
 }
 
 # A record: state (not run, ended, failed), the log's fields, the reason of a
-# failure, the rows' records and the run folder.
+# failure, the rows' records, signoff's row lines and the run folder.
 proc long_runs::load {logs name} {
     set record [dict create name $name state "not run" reason "" records {} commit "" command "" \
-        folder [file join $logs $name]]
+        verdicts {} folder [file join $logs $name]]
     set path [file join $logs $name.log]
     if {![file exists $path]} {
         return $record
     }
     set text [long_runs::read_text $path]
     set log [long_runs::parse_log $text]
-    foreach key {commit command} {
+    foreach key {commit command verdicts} {
         dict set record $key [dict get $log $key]
     }
     dict set record state failed
@@ -422,11 +449,36 @@ proc long_runs::printed {record bench where figure} {
     lindex $found 1
 }
 
+# Signoff's verdict on a row as it printed it into the run's log, {state
+# detail} with state met or missed and the worst value and its place as
+# detail. A row without a limit is an error here, because only judged rows
+# are asked for.
+proc long_runs::row_verdict {record row} {
+    set lines [long_runs::get [long_runs::get $record verdicts {}] $row {}]
+    if {[llength $lines] == 0} {
+        error "signoff printed no line for row $row"
+    }
+    if {[llength $lines] > 1} {
+        error "signoff printed [llength $lines] lines for row $row"
+    }
+    set line [lindex $lines 0]
+    if {[regexp {^not measured: (.*)$} $line - reason]} {
+        error "row $row not measured: $reason"
+    }
+    if {![regexp {^(met|missed|measured)(?: on the schematic)?: ([^;]*[^;\s])} $line - state detail]} {
+        error "the line of row $row is garbled: row $row, $line"
+    }
+    if {$state eq "measured"} {
+        error "signoff judged row $row without a limit"
+    }
+    list $state $detail
+}
+
 # ------------------------------------------------------------------------------
 # Judging, one group of runs a section
 # ------------------------------------------------------------------------------
 # Each judge returns cases: a case lists its runs, its table row and its
-# verdict, {state text} with state met, missed, recorded, failed or not run.
+# verdict, {state text} with state met, missed, failed or not run.
 proc long_runs::verdict_text {state {detail ""}} {
     if {$detail eq ""} {
         return [list $state $state]
@@ -501,60 +553,109 @@ proc long_runs::judge_en_drop {records rows} {
     return $cases
 }
 
-proc long_runs::judge_drift {records rows temperatures} {
-    set cases {}
-    foreach {label corner other} {m40 tt_m40 tt_105 105 tt_105 tt_m40} {
-        set calibration drift_cal_$label
-        set held drift_$label
-        set names [list $calibration $held]
-        foreach name [list $corner $other] {
-            if {![dict exists $temperatures $name]} {
-                error "long_runs: the configuration has no corner $name"
-            }
-        }
-        set head [list "[dict get $temperatures $corner] C" "[dict get $temperatures $other] C"]
-        if {[long_runs::missing $records $names]} {
-            lappend cases [list $names [concat $head [long_runs::blank 6]] {{not run} {not run}}]
-            continue
-        }
-        set failure [long_runs::failure $records $names]
-        if {$failure eq "" && [catch {
-            set record [dict get $records $calibration]
-            set figures [long_runs::figures [dict get $record records] $rows]
-            set code [long_runs::value $figures $record $corner code]
-            set locked [long_runs::value $figures $record $corner locked]
-            set record [dict get $records $held]
-            set figures [long_runs::figures [dict get $record records] $rows]
-            set pins_same [long_runs::value $figures $record $corner code_pins]
-            set pins_other [long_runs::value $figures $record $other code_pins]
-            set f0_same [long_runs::value $figures $record $corner f0_mhz]
-            set f0_other [long_runs::value $figures $record $other f0_mhz]
-            long_runs::same_cells $records $names
-        } message]} {
-            set failure $message
-        }
-        if {$failure eq "" && ($pins_same != $code || $pins_other != $code)} {
-            set failure "$held held code [format %.0f $pins_same], but $calibration ended at\
-                [format %.0f $code]"
-        }
-        if {$failure ne ""} {
-            lappend cases [list $names [concat $head [lrepeat 6 failed]] \
-                [long_runs::verdict_text failed $failure]]
-            continue
-        }
+# Process, supply and passives of a corner in words
+proc long_runs::case_words {corner} {
+    set process [dict get $corner process]
+    set process [long_runs::get {tt typical ss slow ff fast} $process $process]
+    set resistors [long_runs::get $corner res typical]
+    set capacitors [long_runs::get $corner cap typical]
+    if {$resistors eq $capacitors} {
+        set passives "$resistors R and C"
+    } else {
+        set passives "$resistors R, $capacitors C"
+    }
+    format "%s, %.2f V, %s" $process [dict get $corner vdd] $passives
+}
 
-        set drift [expr {100.0 * ($f0_other / $f0_same - 1)}]
-        set kelvin [expr {[dict get $temperatures $other] - [dict get $temperatures $corner]}]
-        set row [concat $head [list [format %.0f $code] [expr {$locked >= 1 ? "yes" : "no"}] \
-            [format %.4f $f0_same] [format %.4f $f0_other] [format %+.2f $drift] \
-            [format %+.4f [expr {$drift / $kelvin}]]]]
-        if {$locked < [long_runs::limit $rows drift_cal_locked min]} {
-            set verdict [long_runs::verdict_text failed "the calibration at $corner did not lock,\
-                so the held code is not a calibrated one"]
-        } else {
-            set verdict [long_runs::verdict_text recorded "no limit"]
+proc long_runs::drift_corner {corners name temperature} {
+    if {![dict exists $corners $name]} {
+        error "long_runs: the configuration has no corner $name"
+    }
+    set corner [dict get $corners $name]
+    if {[long_runs::get $corner temp ""] != $temperature} {
+        error "long_runs: corner $name is not at $temperature C, the temperature of its drift column"
+    }
+    return $corner
+}
+
+# The figures of a held run are shown, but its verdict is signoff's own on
+# the rows drift_f0_error and drift_q.
+proc long_runs::judge_drift {records rows corners} {
+    variable drift_cases
+    variable drift_temperatures
+    set cases {}
+    dict for {case case_corners} $drift_cases {
+        foreach name $case_corners temperature $drift_temperatures {
+            long_runs::drift_corner $corners $name $temperature
         }
-        lappend cases [list $names $row $verdict]
+        set words [long_runs::case_words [dict get $corners [lindex $case_corners 0]]]
+
+        foreach {label corner held_corners} [long_runs::drift_labels $case_corners] {
+            set calibration drift_cal_${case}_$label
+            set held drift_${case}_$label
+            set names [list $calibration $held]
+            set head [list $words "[dict get $corners $corner temp] C"]
+            if {[long_runs::missing $records $names]} {
+                lappend cases [list $names [concat $head [long_runs::blank 8]] {{not run} {not run}}]
+                continue
+            }
+            set failure [long_runs::failure $records $names]
+            if {$failure eq "" && [catch {
+                set record [dict get $records $calibration]
+                set figures [long_runs::figures [dict get $record records] $rows]
+                set code [long_runs::value $figures $record $corner code]
+                set locked [long_runs::value $figures $record $corner locked]
+                set record [dict get $records $held]
+                set figures [long_runs::figures [dict get $record records] $rows]
+                set pins {}
+                set errors {}
+                set qs {}
+                foreach name $case_corners {
+                    lappend pins [long_runs::value $figures $record $name code_pins]
+                    lappend errors [format %.2f [long_runs::value $figures $record $name f0_error_pct]]
+                    lappend qs [format %.2f [long_runs::value $figures $record $name q]]
+                }
+                long_runs::same_cells $records $names
+            } message]} {
+                set failure $message
+            }
+            if {$failure eq ""} {
+                foreach pin $pins {
+                    if {$pin != $code} {
+                        set failure "$held held code [format %.0f $pin], but $calibration ended at\
+                            [format %.0f $code]"
+                        break
+                    }
+                }
+            }
+            if {$failure ne ""} {
+                lappend cases [list $names [concat $head [lrepeat 8 failed]] \
+                    [long_runs::verdict_text failed $failure]]
+                continue
+            }
+
+            set row [concat $head [list [format %.0f $code] [expr {$locked >= 1 ? "yes" : "no"}]] \
+                $errors $qs]
+            set misses {}
+            if {$locked < [long_runs::limit $rows drift_cal_locked min]} {
+                set verdict [long_runs::verdict_text failed "the calibration at $corner did not lock,\
+                    so the held code is not a calibrated one"]
+            } elseif {[catch {
+                foreach name {drift_f0_error drift_q} {
+                    lassign [long_runs::row_verdict [dict get $records $held] $name] state detail
+                    if {$state eq "missed"} {
+                        lappend misses "$name $detail"
+                    }
+                }
+            } message]} {
+                set verdict [long_runs::verdict_text failed "$held: $message"]
+            } elseif {[llength $misses] > 0} {
+                set verdict [long_runs::verdict_text missed [join $misses " and "]]
+            } else {
+                set verdict [long_runs::verdict_text met]
+            }
+            lappend cases [list $names $row $verdict]
+        }
     }
     return $cases
 }
@@ -821,20 +922,21 @@ proc long_runs::section {number title paragraph headings cases records} {
 }
 
 proc long_runs::document {records setup full} {
+    variable drift_temperatures
     set plan [dict get $setup plan]
     set long_rows [dict get $setup long_rows]
     set signoff_rows [dict get $setup signoff_rows]
 
     set judged [dict create \
         en_drop  [long_runs::judge_en_drop $records $long_rows] \
-        drift    [long_runs::judge_drift $records $long_rows [dict get $setup temperatures]] \
+        drift    [long_runs::judge_drift $records $long_rows [dict get $setup corners]] \
         kick     [long_runs::judge_kick $records $long_rows] \
         vag_step [long_runs::judge_vag_step $records $long_rows] \
         mismatch [long_runs::judge_mismatch $records $signoff_rows] \
         offset   [long_runs::judge_offset $records $signoff_rows]]
 
     # Counts and proof runs
-    set counts [dict create met 0 missed 0 recorded 0 failed 0 "not run" 0]
+    set counts [dict create met 0 missed 0 failed 0 "not run" 0]
     dict for {group cases} $judged {
         foreach case $cases {
             dict incr counts [lindex $case 2 0]
@@ -867,9 +969,9 @@ proc long_runs::document {records setup full} {
 
     lappend lines {*}[long_runs::heading "1 Runs" =]
     lappend lines [rst::wrap "The whole IP is simulated on transistors through cases too\
-        long for CI: a drop of en during calibration, a held code across the temperature\
-        range, the latch's kick on its own inputs, a step of vag during calibration, and\
-        mismatch samples at the corners. This page is generated by scripts/long_runs.tcl,\
+        long for CI: a drop of en during calibration, a code held across the temperature\
+        range in four process cases, the latch's kick on its own inputs, a step of vag during\
+        calibration, and mismatch samples at the corners. This page is generated by scripts/long_runs.tcl,\
         which \`make long-runs\` runs. Each run is one \`signoff sim\` command with its own\
         folder under build/long_runs, and the page is written from the last result of every\
         run there, so a rerun of some runs (RUNS=a,b) leaves the others as they were. The\
@@ -884,12 +986,12 @@ proc long_runs::document {records setup full} {
     if {[llength $unrun] > 0} {
         lappend lines [rst::wrap "Not run yet: [long_runs::series $unrun]."] ""
     }
-    lappend lines [rst::wrap "Each section judges its cases against its requirement, and\
-        the verdicts are counted in the following table. A case without a limit is recorded.\
-        A run that crashed, stopped or printed no figure is a failure, and its reason stands\
-        in place of the verdict."] ""
+    lappend lines [rst::wrap "Each section judges its cases against its requirement, or\
+        takes signoff's verdict on its rows, and the verdicts are counted in the following\
+        table. A run that crashed, stopped or printed no figure is a failure, and its reason\
+        stands in place of the verdict."] ""
     set count_rows {}
-    foreach state {met missed recorded failed {not run}} {
+    foreach state {met missed failed {not run}} {
         lappend count_rows [list $state [dict get $counts $state]]
     }
     lappend lines [rst::table {Verdict Cases} $count_rows] ""
@@ -904,16 +1006,27 @@ proc long_runs::document {records setup full} {
         {Run Corner Restarted "Rise to done (us)" Code "f0 error (%)" Locked} \
         [dict get $judged en_drop] $records]
 
+    lassign $drift_temperatures cold middle hot
+    set drift_headings {Case "Calibrated at" Code Locked}
+    foreach temperature $drift_temperatures {
+        lappend drift_headings "Error $temperature C (%)"
+    }
+    foreach temperature $drift_temperatures {
+        lappend drift_headings "Q $temperature C"
+    }
     lappend lines [long_runs::section 3 "Temperature drift with the code held" \
-        "The calibration runs at typical process and 1.80 V at one end of the temperature\
-        range, and its final code is held on the pins of a fixed-code AC run at both ends.\
-        f0 is the null of the band-reject output. The drift is f0 at the other end over f0\
-        at the calibration temperature, less one, and it is also given per kelvin. The\
-        specification sets no limit, and the figure backs the rule to calibrate again after a\
-        change of 25 K." \
-        {"Calibrated at" "Held at" Code Locked "f0 same (MHz)" "f0 other (MHz)" "Drift (%)" \
-            "Drift (%/K)"} \
-        [dict get $judged drift] $records]
+        "The calibration runs at $cold C and at $hot C in four cases of process, supply and R\
+        and C, and each final code is held on the pins of a fixed-code AC run at $cold,\
+        $middle and $hot C in the same case. f0 is the peak of the band-pass output, and Q\
+        is f0 over the -3 dB width of that peak. The table gives the f0 error from 2.000 MHz\
+        (Error) and Q at each temperature. The verdicts on the rows drift_f0_error (f0 error\
+        at most [long_runs::limit $long_rows drift_f0_error max] %) and drift_q (Q from\
+        [long_runs::limit $long_rows drift_q min] to [long_runs::limit $long_rows drift_q max])\
+        are signoff's own, as it printed them into the log of the held run, and a case is\
+        met only when both rows are met. A case fails when either line is missing or not\
+        measured, when the code on the pins is not the final code of the calibration, or\
+        when the calibration did not lock." \
+        $drift_headings [dict get $judged drift] $records]
 
     lappend lines [long_runs::section 4 "Latch kick" \
         "The whole IP calibrates as in the calibrate testbench, and the differential voltage\
@@ -1371,7 +1484,7 @@ proc long_runs::setup {samples} {
     variable long_config
     variable signoff_config
     dict create plan [long_runs::plan $samples] long_rows [long_runs::rows $long_config] \
-        signoff_rows [long_runs::rows $signoff_config] temperatures [long_runs::temperatures $long_config]
+        signoff_rows [long_runs::rows $signoff_config] corners [long_runs::corners $long_config]
 }
 
 proc long_runs::collect {logs plan} {

@@ -32,7 +32,7 @@ copy_tree [file join $cases logs] $logs
 set long_config [file join $cases long.toml]
 set signoff_config [file join $cases signoff.toml]
 set long_rows [long_runs::rows $long_config]
-set temperatures [long_runs::temperatures $long_config]
+set corners [long_runs::corners $long_config]
 set signoff_rows [long_runs::rows $signoff_config]
 set plan [long_runs::plan {mismatch 10 offset 200}]
 set records [long_runs::collect $logs $plan]
@@ -73,11 +73,13 @@ test long_runs-1.1 {a values file gives its figures by place} -body {
     set path [values_file known.csv [join {
         "drift_f0,tt_m40 code=22.0,2.0,MHz,schematic"
         "drift_f0,tt_105 code=22.0,1.926,MHz,schematic"
+        "drift_f0_error,tt_105 code=22.0,3.7,%,schematic"
+        "drift_q,tt_105 code=22.0,3.91,,schematic"
         "drift_code,tt_105 code=22.0,22.0,,schematic"
         "other_row,tt,5,,schematic"
     } \n]\n]
     long_runs::figures [long_runs::read_values $path] $::long_rows
-} -result {{tt_m40 {}} {f0_mhz 2.0} {tt_105 {}} {f0_mhz 1.926 code_pins 22.0}}
+} -result {{tt_m40 {}} {f0_mhz 2.0} {tt_105 {}} {f0_mhz 1.926 f0_error_pct 3.7 q 3.91 code_pins 22.0}}
 
 test long_runs-1.2 {samples and statistics keep their own places} -body {
     set path [values_file samples.csv [join {
@@ -141,12 +143,12 @@ test long_runs-2.3 {a crash keeps signoff's message as its reason} -body {
 
 test long_runs-2.4 {a run not started names its reason} -body {
     set path [file join $::scratch notstarted.log]
-    write_text $path "long_runs: commit 1a2b3c4\nlong_runs: command signoff sim x\nlong_runs: not started: drift_cal_m40 gave no code\n"
+    write_text $path "long_runs: commit 1a2b3c4\nlong_runs: command signoff sim x\nlong_runs: not started: drift_cal_tt_m40 gave no code\n"
     file mkdir [file join $::scratch single]
-    file copy -force $path [file join $::scratch single drift_m40.log]
-    set record [long_runs::load [file join $::scratch single] drift_m40]
+    file copy -force $path [file join $::scratch single drift_tt_m40.log]
+    set record [long_runs::load [file join $::scratch single] drift_tt_m40]
     list [dict get $record state] [dict get $record reason]
-} -result {failed {not started, drift_cal_m40 gave no code}}
+} -result {failed {not started, drift_cal_tt_m40 gave no code}}
 
 test long_runs-2.5 {the commit and the command come from the log} -body {
     list [dict get $::records vag_still commit] [dict get $::records vag_still command] \
@@ -160,7 +162,7 @@ test long_runs-2.6 {the core view comes from the cells of the run} -body {
 } -result {{extracted layout} {}}
 
 test long_runs-2.7 {a held run takes the code of its calibration run} -body {
-    long_runs::carried_code $::logs drift_cal_m40 $::long_rows
+    long_runs::carried_code $::logs drift_cal_tt_m40 $::long_rows
 } -result 22
 
 test long_runs-2.8 {a held run without a calibration result is not started} -body {
@@ -190,13 +192,13 @@ test long_runs-3.2 {a crashed run fails with its reason, not a blank} -body {
     lrange [case_of [long_runs::judge_en_drop $::records $::long_rows] en_drop_hot_lowv] 1 2
 } -result {{en_drop_hot_lowv hot_lowv failed failed failed failed failed} {failed {failed: en_drop_hot_lowv: no restarted at hot_lowv, ngspice: exit code -11; see build/long_runs/en_drop_hot_lowv/spec/en_drop/hot_lowv/run.log}}}
 
-test long_runs-3.3 {the drift is f0 at the other end over f0 at the same, per kelvin too} -body {
-    lindex [case_of [long_runs::judge_drift $::records $::long_rows $::temperatures] drift_m40] 1
-} -result {{-40 C} {105 C} 22 yes 2.0000 1.9260 -3.70 -0.0255}
+test long_runs-3.3 {a held code that signoff met on both rows is met, with its figures} -body {
+    lrange [case_of [long_runs::judge_drift $::records $::long_rows $::corners] drift_tt_m40] 1 2
+} -result {{{typical, 1.80 V, typical R and C} {-40 C} 22 yes 0.11 1.49 2.63 3.99 3.95 3.91} {met met}}
 
-test long_runs-3.4 {a held code other than the calibrated one fails} -body {
-    lindex [case_of [long_runs::judge_drift $::records $::long_rows $::temperatures] drift_105] 2
-} -result {failed {failed: drift_105 held code 30, but drift_cal_105 ended at 31}}
+test long_runs-3.4 {a held code that signoff missed on a row is missed, with signoff's worst value} -body {
+    lrange [case_of [long_runs::judge_drift $::records $::long_rows $::corners] drift_tt_105] 1 2
+} -result {{{typical, 1.80 V, typical R and C} {105 C} 25 yes 3.91 1.99 0.06 3.66 3.64 3.62} {missed {missed: drift_f0_error 3.91 % (at most 3) at tt_m40 code=25.0}}}
 
 test long_runs-3.5 {kicks: met, missed, garbled, stopped and not run} -body {
     set cases [long_runs::judge_kick $::records $::long_rows]
@@ -264,24 +266,80 @@ test long_runs-3.14 {a pair of runs on different cells fails, the same cells pas
         [catch {long_runs::same_cells $pair {calibrated again}}]
 } -result {1 {held simulated another biquad_core than calibrated} 0}
 
+test long_runs-3.15 {a held run whose log lacks a row line fails} -body {
+    lindex [case_of [long_runs::judge_drift $::records $::long_rows $::corners] drift_ss_rchigh_m40] 2
+} -result {failed {failed: drift_ss_rchigh_m40: signoff printed no line for row drift_q}}
+
+test long_runs-3.16 {a held code other than the calibrated one fails} -body {
+    lrange [case_of [long_runs::judge_drift $::records $::long_rows $::corners] drift_ss_rclow_m40] 1 2
+} -result {{{slow, 1.62 V, low R and C} {-40 C} failed failed failed failed failed failed failed failed} {failed {failed: drift_ss_rclow_m40 held code 17, but drift_cal_ss_rclow_m40 ended at 18}}}
+
+test long_runs-3.17 {a calibration that did not lock fails, though signoff judged the held run} -body {
+    lrange [case_of [long_runs::judge_drift $::records $::long_rows $::corners] drift_ff_rclow_105] 1 2
+} -result {{{fast, 1.98 V, low R and C} {105 C} 63 no 7.45 5.51 3.55 4.15 4.18 4.21} {failed {failed: the calibration at fast did not lock, so the held code is not a calibrated one}}}
+
+test long_runs-3.18 {held runs without their logs are not run} -body {
+    set cases [long_runs::judge_drift $::records $::long_rows $::corners]
+    list [llength $cases] [lrange [case_of $cases drift_ss_rchigh_105] 1 2]
+} -result {8 {{{slow, 1.62 V, high R and C} {105 C} -- -- -- -- -- -- -- --} {{not run} {not run}}}}
+
+test long_runs-3.19 {signoff's row lines: met, missed, not measured, no limit, twice and garbled} -body {
+    set record [long_runs::load $::logs drift_tt_105]
+    set results [list [long_runs::row_verdict $record drift_q] [long_runs::row_verdict $record drift_f0_error]]
+    foreach line {
+        "row drift_q, met: 3.9 (at least 3.4, at most 4.6) at tt code=22.0"
+        "row drift_q, not measured: ngspice: exit code -11"
+        "row drift_q, measured on the schematic: 3.9 (no limit) at tt code=22.0"
+        "row drift_q, met on the schematic: 3.9 (at least 3.4, at most 4.6) at tt\nrow drift_q, met on the schematic: 3.8"
+        "row drift_q, judged: 3.9"
+    } {
+        set record [dict create verdicts [dict get [long_runs::parse_log $line] verdicts]]
+        if {[catch {long_runs::row_verdict $record drift_q} result]} {
+            set result "error: $result"
+        }
+        lappend results $result
+    }
+    join $results \n
+} -result {met {3.6237 (at least 3.4, at most 4.6) at tt_105 code=25.0}
+missed {3.91 % (at most 3) at tt_m40 code=25.0}
+met {3.9 (at least 3.4, at most 4.6) at tt code=22.0}
+error: row drift_q not measured: ngspice: exit code -11
+error: signoff judged row drift_q without a limit
+error: signoff printed 2 lines for row drift_q
+error: the line of row drift_q is garbled: row drift_q, judged: 3.9}
+
+test long_runs-3.20 {a drift corner away from its column's temperature fails} -body {
+    set moved $::corners
+    dict set moved ss_1v62_27_rclow temp 25
+    long_runs::judge_drift $::records $::long_rows $moved
+} -returnCodes error -result {long_runs: corner ss_1v62_27_rclow is not at 27 C, the temperature of its drift column}
+
 # ------------------------------------------------------------------------------
 # Plan and commands
 # ------------------------------------------------------------------------------
 test long_runs-4.1 {a group stands for its runs, in the plan's order} -body {
     long_runs::select drift,vag_still $::plan
-} -result {drift_cal_m40 drift_cal_105 vag_still drift_m40 drift_105}
+} -result {drift_cal_tt_m40 drift_cal_tt_105 drift_cal_ss_rchigh_m40 drift_cal_ss_rchigh_105\
+    drift_cal_ss_rclow_m40 drift_cal_ss_rclow_105 drift_cal_ff_rclow_m40 drift_cal_ff_rclow_105 vag_still\
+    drift_tt_m40 drift_tt_105 drift_ss_rchigh_m40 drift_ss_rchigh_105 drift_ss_rclow_m40 drift_ss_rclow_105\
+    drift_ff_rclow_m40 drift_ff_rclow_105}
 
 test long_runs-4.2 {an unknown run fails} -body {
     long_runs::select en_drop_ff $::plan
 } -returnCodes error -result {long_runs: no run or group 'en_drop_ff'}
 
-test long_runs-4.3 {commands of a held run and of a sample run} -body {
+test long_runs-4.3 {commands of held runs, a calibration run and a sample run} -body {
     foreach run $::plan {
         set by_name([dict get $run name]) $run
     }
-    list [long_runs::command $by_name(drift_105) build/long_runs 31] \
-        [long_runs::command $by_name(mismatch_slow) build/long_runs]
-} -result {{signoff sim long_runs/biquad_long.toml drift --corner tt_105,tt_m40 --samples 0 -j 1 --at code=31 --out build/long_runs/drift_105} {signoff sim signoff/biquad.toml calibrate --corner slow --samples 10 -j 4 --out build/long_runs/mismatch_slow}}
+    join [list [long_runs::command $by_name(drift_tt_105) build/long_runs 25] \
+        [long_runs::command $by_name(drift_ss_rclow_m40) build/long_runs 18] \
+        [long_runs::command $by_name(drift_cal_ff_rclow_105) build/long_runs] \
+        [long_runs::command $by_name(mismatch_slow) build/long_runs]] \n
+} -result {signoff sim long_runs/biquad_long.toml drift --corner tt_105,tt_m40,tt --samples 0 -j 1 --at code=25 --out build/long_runs/drift_tt_105
+signoff sim long_runs/biquad_long.toml drift --corner cold_rclow,ss_1v62_27_rclow,ss_1v62_105_rclow --samples 0 -j 1 --at code=18 --out build/long_runs/drift_ss_rclow_m40
+signoff sim long_runs/biquad_long.toml calibrate --corner fast --samples 0 -j 1 --out build/long_runs/drift_cal_ff_rclow_105
+signoff sim signoff/biquad.toml calibrate --corner slow --samples 10 -j 4 --out build/long_runs/mismatch_slow}
 
 test long_runs-4.4 {a proof sample count reaches both sample paths} -body {
     set counts {}
@@ -293,6 +351,23 @@ test long_runs-4.4 {a proof sample count reaches both sample paths} -body {
     set counts
 } -result {mismatch_tt 2 mismatch_slow 2 mismatch_fast 2 mismatch_hot_lowv 2 mismatch_cold_rclow 2 offset_200 2}
 
+test long_runs-4.5 {the full set counts its runs by group, each held run after its calibration} -body {
+    set groups {}
+    set order {}
+    foreach run $::plan {
+        dict incr groups [dict get $run group]
+        lappend order [dict get $run name]
+    }
+    set late {}
+    foreach run $::plan {
+        set source [dict get $run source]
+        if {$source ne "" && [lsearch $order $source] > [lsearch $order [dict get $run name]]} {
+            lappend late [dict get $run name]
+        }
+    }
+    list [llength $::plan] $groups $late
+} -result {31 {mismatch 5 offset 1 en_drop 2 drift 16 vag_step 2 kick 5} {}}
+
 # ------------------------------------------------------------------------------
 # Generated document
 # ------------------------------------------------------------------------------
@@ -301,7 +376,7 @@ test long_runs-5.1 {misses and failures set the exit status after the page is wr
     set code [catch {exec tclsh $::script -collect -logs $::logs -output $output \
         -config $::long_config -signoff $::signoff_config} message]
     list $code [file exists $output] [lindex [split $message \n] 0]
-} -result [list 1 1 "long_runs: [file join $scratch long_runs.rst] written, 3 cases missed, 5 failed"]
+} -result [list 1 1 "long_runs: [file join $scratch long_runs.rst] written, 4 cases missed, 7 failed"]
 
 test long_runs-5.2 {the page names its generator and its make target first} -body {
     lrange [split [read_text [file join $::scratch long_runs.rst]] \n] 0 1
@@ -320,7 +395,7 @@ test long_runs-5.3 {proof runs with fewer samples are named at the head} -body {
 test long_runs-5.4 {every case has a verdict and every run a commit and command} -body {
     set text [read_text [file join $::scratch long_runs.rst]]
     list [regexp -line {^en_drop_hot_lowv  hot_lowv .* failed: en_drop_hot_lowv: no restarted} $text] \
-        [regexp -line {^drift_cal_m40 +1a2b3c4 +\S.*``signoff sim tests/cases/long_runs/long.toml calibrate --corner tt_m40 } $text] \
+        [regexp -line {^drift_cal_tt_m40 +1a2b3c4 +\S.*``signoff sim tests/cases/long_runs/long.toml calibrate --corner tt_m40 } $text] \
         [regexp -line {^kick_cold_rclow +not run} $text]
 } -result {1 1 1}
 

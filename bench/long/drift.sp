@@ -1,6 +1,6 @@
-* bionic-biquad drift: f0 at a code carried over from a calibration run
+* bionic-biquad drift: f0 and Q at a code carried over from a calibration run
 * ==============================================================================
-* drift.sp  Band-reject null at the code given as parameter code
+* drift.sp  Band-pass peak and Q at the code given as parameter code
 * ==============================================================================
 .include $ROOT/bench/fixture.spice
 .include $ROOT/netlist/biquad_top.spice
@@ -29,7 +29,7 @@ xtop vdd vss en clk_ref in vag iref qsel0 qsel1
 cw_cmp cmp vss 5f
 
 .control
-save i(vam_br) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save i(vam_bp) i(vam_br) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * Code as the pins carry it
 op
@@ -41,11 +41,21 @@ foreach bit 0 1 2 3 4 5
 end
 print code_pins
 
-* Null of the band-reject output
-ac dec 8000 1.2meg 3.2meg
+* Pole as the band-pass peak, Q from its -3 dB width
+* The grid is 0.019 % apart, so the peak is read to about 0.01 %.
+ac dec 12000 1.2meg 3.3meg
+let bp_db = db(i(vam_bp))
 let br_db = db(i(vam_br))
-meas ac null_hz min_at br_db from=1.2meg to=3.2meg
-let f0_mhz = null_hz / 1e6
-print f0_mhz
+meas ac peak max bp_db from=1.25meg to=3.25meg
+meas ac peak_hz max_at bp_db from=1.25meg to=3.25meg
+let edge = peak - 3.0103
+meas ac lower when bp_db=edge rise=1
+meas ac upper when bp_db=edge fall=1
+meas ac null_hz min_at br_db from=1.25meg to=3.25meg
+let f0_mhz = peak_hz / 1e6
+let f0_error_pct = 100 * abs(peak_hz - 2e6) / 2e6
+let q = peak_hz / (upper - lower)
+let null_mhz = null_hz / 1e6
+print f0_mhz f0_error_pct q null_mhz
 .endc
 .end

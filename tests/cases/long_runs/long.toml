@@ -8,6 +8,44 @@ kit  = "sky130"
 no_liberty = "an analog filter IP with no timing views, for the record tests"
 
 [[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.80
+temp    = 27
+
+[[corner]]
+name    = "slow"
+process = "ss"
+vdd     = 1.62
+temp    = -40
+res     = "high"
+cap     = "high"
+
+[[corner]]
+name    = "fast"
+process = "ff"
+vdd     = 1.98
+temp    = 105
+res     = "low"
+cap     = "low"
+
+[[corner]]
+name    = "hot_lowv"
+process = "ss"
+vdd     = 1.62
+temp    = 105
+res     = "high"
+cap     = "high"
+
+[[corner]]
+name    = "cold_rclow"
+process = "ss"
+vdd     = 1.62
+temp    = -40
+res     = "low"
+cap     = "low"
+
+[[corner]]
 name    = "tt_m40"
 process = "tt"
 vdd     = 1.80
@@ -18,6 +56,46 @@ name    = "tt_105"
 process = "tt"
 vdd     = 1.80
 temp    = 105
+
+[[corner]]
+name    = "ss_1v62_27_rchigh"
+process = "ss"
+vdd     = 1.62
+temp    = 27
+res     = "high"
+cap     = "high"
+
+[[corner]]
+name    = "ss_1v62_27_rclow"
+process = "ss"
+vdd     = 1.62
+temp    = 27
+res     = "low"
+cap     = "low"
+
+[[corner]]
+name    = "ss_1v62_105_rclow"
+process = "ss"
+vdd     = 1.62
+temp    = 105
+res     = "low"
+cap     = "low"
+
+[[corner]]
+name    = "ff_1v98_m40_rclow"
+process = "ff"
+vdd     = 1.98
+temp    = -40
+res     = "low"
+cap     = "low"
+
+[[corner]]
+name    = "ff_1v98_27_rclow"
+process = "ff"
+vdd     = 1.98
+temp    = 27
+res     = "low"
+cap     = "low"
 
 [[spec]]
 name   = "en_drop_restarted"
@@ -61,8 +139,21 @@ figure  = "drift.code_pins"
 stretch = true
 
 [[spec]]
+name   = "drift_f0_error"
+figure = "drift.f0_error_pct"
+max    = 3
+unit   = "%"
+
+[[spec]]
+name   = "drift_q"
+figure = "drift.q"
+min    = 3.4
+max    = 4.6
+
+[[spec]]
 name    = "drift_f0"
 figure  = "drift.f0_mhz"
+unit    = "MHz"
 stretch = true
 
 [[spec]]
