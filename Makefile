@@ -109,7 +109,7 @@ calibrate: all layout
 # ------------------------------------------------------------------------------
 # Crossings of the specified range, outside CI
 # ------------------------------------------------------------------------------
-# The full set is 80 single-threaded runs, about three and a half CPU-hours
+# The full set is 160 single-threaded runs, about seven CPU-hours
 # in all with the extracted core, and JOBS of them run at once. BENCHES and
 # CORNERS (comma lists) rerun a subset, after which doc/crossings.rst is written again from every log in
 # build/crossings.

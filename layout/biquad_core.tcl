@@ -13,9 +13,9 @@ set dvccta1 {
     XMD3       nfet_01v8_lvt     {drive y1 tail1 vss}                   8       1
     XMD4       nfet_01v8_lvt     {mirror y2 tail1 vss}                  8       1
     XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   28.8    0.5
-    XMOOC      nfet_01v8         {o ncasc on_mid vss}                   4.8     0.5
+    XMOOC      nfet_01v8         {o ncas_o on_mid vss}                  4.8     0.5
     XMOOCALPC  pfet_01v8_lvt     {ocal pcasc ocalp_mid vdd}             115.2   0.5
-    XMOOCALC   nfet_01v8         {ocal ncasc ocaln_mid vss}             19.2    0.5
+    XMOOCALC   nfet_01v8         {ocal ncas_o ocaln_mid vss}            19.2    0.5
     XMB1       nfet_01v8         {bias bias vss vss}                    8       1
     XMB2       nfet_01v8         {pbias bias vss vss}                   4       1
     XMB3       nfet_01v8         {pcasc bias vss vss}                   4       1
@@ -58,7 +58,7 @@ set dvccta1 {
     XMO1       nfet_01v8         {ibias ibias vss vss}                  32      4
     XMO2       nfet_01v8         {ota_s1 ibias vss vss}                 16      4
     XMO3       nfet_01v8         {ota_s2 ibias vss vss}                 16      4
-    XRO1       res_high_po_0p69  {ota_s2 ota_s1}                        77.02   -
+    XRO1       res_generic_nd    {ota_s2 ota_s1}                        390     1
     XMO4       nfet_01v8_lvt     {fold1 z ota_s1 vss}                   46.72   0.5
     XMO5       nfet_01v8_lvt     {fold2 vag ota_s2 vss}                 46.72   0.5
     XMO6       nfet_01v8         {fixref ibias vss vss}                 8       4
@@ -75,22 +75,25 @@ set dvccta1 {
     XROFX      res_high_po_0p69  {fix_mid_src vdd}                      26.262  -
     XMOFX      pfet_01v8_lvt     {fix_mid fixref fix_mid_src vdd}       38.4    2
     XMOFXC     pfet_01v8_lvt     {fold pcasc fix_mid vdd}               28.8    0.5
-    XMO13      nfet_01v8         {fold fold fold_src vss}               4       0.5
-    XRO13      res_high_po_0p69  {vss fold_src}                         52.525  -
+    XMO13      nfet_01v8_lvt     {fold_d fold fold_src vss}             4       0.5
+    XMO13C     nfet_01v8         {fold ncas_o fold_d vss}               4.8     0.5
+    XMOFB      pfet_01v8_lvt     {ncas_o fixref vdd vdd}                4.8     2
+    XMOFS      pfet_01v8_lvt     {vss fold ncas_o ncas_o}               4       0.5
+    XRO13      res_high_po_0p69  {vss fold_src}                         30      -
     XROOP      res_high_po_0p69  {op_mid_src vdd}                       26.262  -
     XMOOP      pfet_01v8_lvt     {op_mid fixref op_mid_src vdd}         38.4    2
-    XMOON      nfet_01v8         {on_mid fold on_src vss}               4       0.5
-    XROON      res_high_po_0p69  {vss on_src}                           52.525  -
+    XMOON      nfet_01v8_lvt     {on_mid fold on_src vss}               4       0.5
+    XROON      res_high_po_0p69  {vss on_src}                           30      -
     XROOCP     res_high_po_0p69  {ocp_mid_src vdd}                      26.262  -
     XMOOCP     pfet_01v8_lvt     {ocp_mid fixref ocp_mid_src vdd}       38.4    2
     XMOOCPC    pfet_01v8_lvt     {oc pcasc ocp_mid vdd}                 28.8    0.5
-    XMOOCC     nfet_01v8         {oc ncasc ocn_mid vss}                 4.8     0.5
-    XMOOCN     nfet_01v8         {ocn_mid fold ocn_src vss}             4       0.5
-    XROOCN     res_high_po_0p69  {vss ocn_src}                          52.525  -
+    XMOOCC     nfet_01v8         {oc ncas_o ocn_mid vss}                4.8     0.5
+    XMOOCN     nfet_01v8_lvt     {ocn_mid fold ocn_src vss}             4       0.5
+    XROOCN     res_high_po_0p69  {vss ocn_src}                          30      -
     XROOCALP   res_high_po_0p69  {ocalp_mid_src vdd}                    6.355   -
     XMOOCALP   pfet_01v8_lvt     {ocalp_mid fixref ocalp_mid_src vdd}   153.6   2
-    XMOOCALN   nfet_01v8         {ocaln_mid fold ocaln_src vss}         16      0.5
-    XROOCALN   res_high_po_0p69  {vss ocaln_src}                        12.71   -
+    XMOOCALN   nfet_01v8_lvt     {ocaln_mid fold ocaln_src vss}         16      0.5
+    XROOCALN   res_high_po_0p69  {vss ocaln_src}                        7.259  -
 }
 
 set dvccta2 {
@@ -132,10 +135,11 @@ set dvccta2 {
     XMXB3      nfet_01v8         {z ncasc zn_mid vss}                   4       0.15
     XMXB4      nfet_01v8         {zn_mid nsink zn_src vss}              16      2
     XRXB2      res_high_po_0p69  {vss zn_src}                           41.35   -
-    XMO1       nfet_01v8         {ibias ibias vss vss}                  48      1
+    XMO1       nfet_01v8         {ibd ibias vss vss}                    48      1
+    XMOR       nfet_01v8_lvt     {ibias vag ibd vss}                    130     0.18
     XMO2       nfet_01v8         {ota_s ibias vss vss}                  48      1
-    XMO4       nfet_01v8_lvt     {fold1 z ota_s vss}                    70      1
-    XMO5       nfet_01v8_lvt     {fold2 vag ota_s vss}                  70      1
+    XMO4       nfet_01v8_lvt     {fold1 z ota_s vss}                    130     0.18
+    XMO5       nfet_01v8_lvt     {fold2 vag ota_s vss}                  130     0.18
     XMO6       nfet_01v8         {fixref ibias vss vss}                 4.8     1
     XRO2       res_high_po_0p69  {fixref_src vdd}                       43.675  -
     XMO7       pfet_01v8_lvt     {fixref fixref fixref_src vdd}         23.04   2
@@ -150,18 +154,21 @@ set dvccta2 {
     XROFX      res_high_po_0p69  {fix_mid_src vdd}                      14.374  -
     XMOFX      pfet_01v8_lvt     {fix_mid fixref fix_mid_src vdd}       69.12   2
     XMOFXC     pfet_01v8_lvt     {fold pcasc fix_mid vdd}               34.56   0.5
-    XMO13      nfet_01v8         {fold fold fold_src vss}               12      0.25
+    XMO13      nfet_01v8         {fold_d fold fold_src vss}             12      0.25
+    XMO13C     nfet_01v8         {fold ncas_o fold_d vss}               11.52   0.5
+    XMOFB      pfet_01v8_lvt     {ncas_o fixref vdd vdd}                11.52   2
+    XMOFS      pfet_01v8_lvt     {vss fold ncas_o ncas_o}               8       0.5
     XRO13      res_high_po_0p69  {vss fold_src}                         12      -
     XROOP      res_high_po_0p69  {op_mid_src vdd}                       14.374  -
     XMOOP      pfet_01v8_lvt     {op_mid fixref op_mid_src vdd}         69.12   2
     XMOOPC     pfet_01v8_lvt     {o pcasc op_mid vdd}                   34.56   0.5
-    XMOOC      nfet_01v8         {o ncasc on_mid vss}                   11.52   0.5
+    XMOOC      nfet_01v8         {o ncas_o on_mid vss}                  11.52   0.5
     XMOON      nfet_01v8         {on_mid fold on_src vss}               12      0.25
     XROON      res_high_po_0p69  {vss on_src}                           12      -
     XROOCP     res_high_po_0p69  {ocp_mid_src vdd}                      14.374  -
     XMOOCP     pfet_01v8_lvt     {ocp_mid fixref ocp_mid_src vdd}       69.12   2
     XMOOCPC    pfet_01v8_lvt     {oc pcasc ocp_mid vdd}                 34.56   0.5
-    XMOOCC     nfet_01v8         {oc ncasc ocn_mid vss}                 11.52   0.5
+    XMOOCC     nfet_01v8         {oc ncas_o ocn_mid vss}                11.52   0.5
     XMOOCN     nfet_01v8         {ocn_mid fold ocn_src vss}             12      0.25
     XROOCN     res_high_po_0p69  {vss ocn_src}                          12      -
 }
@@ -216,7 +223,9 @@ set patterns {
     xd2   {D XMXA1 XMXB1 XMXB1 XMXA1 D}
     xd2   {D XMXA4 XMXB4 XMXB4 XMXA4 XMB6 XMXA4 XMXB4 XMXB4 XMXA4 D}
     xd2   {D XMO1 XMO2 XMO2 XMO1 D}
-    xd2   {D XMO4 XMO5 XMO5 XMO4 D}
+    xd2   {D XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR D}
+    xd2   {D XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4
+           XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4 D}
     xd2   {D XMOF1 XMOF2 XMOF2 XMOF1 D}
     xd2   {D XMO10 XMO11 XMO11 XMO10 D}
     xd2   {D XMOOP XMOFX XMOOCP XMOOCP XMOFX XMOOP D}
@@ -252,6 +261,9 @@ set pins {vdd vss vag bias1 bias2 ib1 ib2 fin out_bp out_lp out_br ocal
 # which the schematic does not hold, so segments are as long as the row allows.
 # Fingers of a wide device stay at 7 um or more, inside the widest bin of the
 # kit's models, so the device keeps the model parameters of its schematic.
+# Below L = 0.26 um the generator puts the gate contacts of a multi-finger
+# device on both sides, which these straps can't wire, so the short devices
+# of a pattern are split into single-finger units under 14 um.
 # The dummy rows of a capacitor array stand 2 um off its columns, because the
 # generator's metal4 stubs reach 0.6 um past every row end.
 set finger_min    7.0
@@ -455,11 +467,19 @@ proc mos_gate_pad {geometry local} {
     return [list [expr {($gx1 + $gx2) / 2}] [expr {[lindex $local 3] + 60}]]
 }
 
+# Contact heads of a poly or an n-diffusion resistor
+proc res_heads {geometry} {
+    foreach layer {xpolycontact ndiffc} {
+        if {[dict exists $geometry $layer]} { return [dict get $geometry $layer] }
+    }
+    error "resistor cell without contact heads"
+}
+
 # An odd count ends on the far side, and that strap steps aside in metal4 to
 # clear the pad of the near end.
 proc res_terminals {geometry nets facing} {
     set heads {}
-    foreach r [dict get $geometry xpolycontact] {
+    foreach r [res_heads $geometry] {
         lappend heads [list {*}[center $r] {*}$r]
     }
     set columns [lsort -integer -unique [lmap h $heads {lindex $h 0}]]
@@ -935,6 +955,9 @@ foreach row {upper lower right} {
                     if {$hundredths % $count == 0} { set nf $count; break }
                 }
                 set w [expr {round(double($hundredths) / $nf) / 100.0}]
+                if {$nf > 1 && $size2 < 0.26} {
+                    error "$name: $nf fingers at L = $size2 um get interleaved gate contacts"
+                }
                 set parameters [list w $w l $size2 nf $nf topc 1 botc 0]
             }
             res* {
@@ -946,6 +969,9 @@ foreach row {upper lower right} {
                     set l [expr {[grid [expr {double($size1) / $count}]] / 200.0}]
                 }
                 set parameters [list l $l nx $count]
+                # A poly resistor's width is in its model name, a diffusion
+                # resistor's is the second size
+                if {[string is double -strict $size2]} { lappend parameters w $size2 }
             }
             cap* {
                 if {$size2 eq "array"} {

@@ -11,14 +11,14 @@ C {iopin.sym} -100 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -100 660 0 1 {name=p2 lab=vss}
 C {ipin.sym} 3800 380 0 0 {name=p3 lab=vag}
 C {ipin.sym} 100 440 0 0 {name=p4 lab=bias}
-C {ipin.sym} 1020 1540 0 0 {name=p5 lab=ibias}
+C {ipin.sym} 980 1540 0 0 {name=p5 lab=ibias}
 C {ipin.sym} 2420 380 0 0 {name=p6 lab=y1}
 C {ipin.sym} 2880 380 0 0 {name=p7 lab=y2}
 C {opin.sym} 200 1430 0 0 {name=p8 lab=x}
 C {ipin.sym} 3340 380 0 0 {name=p9 lab=xs}
 C {opin.sym} 660 1430 0 1 {name=p10 lab=z}
-C {opin.sym} 4340 1430 0 0 {name=p11 lab=o}
-C {opin.sym} 4800 1430 0 0 {name=p12 lab=oc}
+C {opin.sym} 4800 1430 0 0 {name=p11 lab=o}
+C {opin.sym} 5260 1430 0 0 {name=p12 lab=oc}
 C {sky130_fd_pr/nfet_01v8.sym} 180 580 0 0 {name=MB1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 580 0 0 {name=MB2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 580 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -58,9 +58,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 640 1480 0 0 {name=MXB3 L=0.15 W=4 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 640 1580 0 0 {name=MXB4[3:0] L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 660 1680 0 0 {name=RXB2 L=41.35 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1680 0 0 {name=MO1[1:0] L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1580 0 0 {name=MOR[1:0] L=0.18 W=65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2710 1680 0 0 {name=MO2[1:0] L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 1580 0 0 {name=MO4[1:0] L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 1580 0 0 {name=MO5[1:0] L=1 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 1580 0 0 {name=MO4[1:0] L=0.18 W=65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 1580 0 0 {name=MO5[1:0] L=0.18 W=65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1680 0 0 {name=MO6 L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1580 1180 0 0 {name=RO2 L=43.675 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1280 0 0 {name=MO7 L=2 W=23.04 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -76,19 +77,22 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 3880 1180 0 0 {name=ROFX L=14.374 model=re
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1280 0 0 {name=MOFX[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1380 0 0 {name=MOFXC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3860 1580 0 0 {name=MO13[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 1480 0 0 {name=MO13C L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3880 1680 0 0 {name=RO13 L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4340 1180 0 0 {name=ROOP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1280 0 0 {name=MOOP[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1380 0 0 {name=MOOPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 1480 0 0 {name=MOOC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 1580 0 0 {name=MOON[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4340 1680 0 0 {name=ROON L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1180 0 0 {name=ROOCP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1280 0 0 {name=MOOCP[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1380 0 0 {name=MOOCPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4780 1480 0 0 {name=MOOCC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4780 1580 0 0 {name=MOOCN[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1680 0 0 {name=ROOCN L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1280 0 0 {name=MOFB L=2 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 1580 0 0 {name=MOFS L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1180 0 0 {name=ROOP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1280 0 0 {name=MOOP[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 1380 0 0 {name=MOOPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4780 1480 0 0 {name=MOOC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4780 1580 0 0 {name=MOON[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4800 1680 0 0 {name=ROON L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 5260 1180 0 0 {name=ROOCP L=14.374 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5240 1280 0 0 {name=MOOCP[1:0] L=2 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5240 1380 0 0 {name=MOOCPC L=0.5 W=34.56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5240 1480 0 0 {name=MOOCC L=0.5 W=11.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5240 1580 0 0 {name=MOOCN[1:0] L=0.25 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 5260 1680 0 0 {name=ROOCN L=12 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 660 130 0 1 {name=l1 sig_type=std_logic lab=pbias_src}
 C {lab_pin.sym} 660 260 0 1 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 600 580 0 0 {name=l3 sig_type=std_logic lab=bias}
@@ -145,25 +149,24 @@ C {lab_pin.sym} 3360 1380 0 0 {name=l53 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 3360 1680 0 0 {name=l54 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3880 1230 0 1 {name=l55 sig_type=std_logic lab=fix_mid_src}
 C {lab_pin.sym} 3880 1330 0 1 {name=l56 sig_type=std_logic lab=fix_mid}
-C {lab_pin.sym} 3880 1460 0 1 {name=l57 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 3880 1440 0 1 {name=l57 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 3880 1630 0 1 {name=l58 sig_type=std_logic lab=fold_src}
 C {lab_pin.sym} 3820 1280 0 0 {name=l59 sig_type=std_logic lab=fixref}
 C {lab_pin.sym} 3820 1380 0 0 {name=l60 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 4340 1230 0 1 {name=l61 sig_type=std_logic lab=op_mid_src}
-C {lab_pin.sym} 4340 1330 0 1 {name=l62 sig_type=std_logic lab=op_mid}
-C {lab_pin.sym} 4340 1530 0 1 {name=l63 sig_type=std_logic lab=on_mid}
-C {lab_pin.sym} 4340 1630 0 1 {name=l64 sig_type=std_logic lab=on_src}
-C {lab_pin.sym} 4280 1280 0 0 {name=l65 sig_type=std_logic lab=fixref}
-C {lab_pin.sym} 4280 1380 0 0 {name=l66 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 4280 1480 0 0 {name=l67 sig_type=std_logic lab=ncasc}
-C {lab_pin.sym} 4800 1230 0 1 {name=l68 sig_type=std_logic lab=ocp_mid_src}
-C {lab_pin.sym} 4800 1330 0 1 {name=l69 sig_type=std_logic lab=ocp_mid}
-C {lab_pin.sym} 4800 1530 0 1 {name=l70 sig_type=std_logic lab=ocn_mid}
-C {lab_pin.sym} 4800 1630 0 1 {name=l71 sig_type=std_logic lab=ocn_src}
-C {lab_pin.sym} 4740 1280 0 0 {name=l72 sig_type=std_logic lab=fixref}
-C {lab_pin.sym} 4740 1380 0 0 {name=l73 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 4740 1480 0 0 {name=l74 sig_type=std_logic lab=ncasc}
-C {lab_pin.sym} 4740 1580 0 0 {name=l75 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 4800 1230 0 1 {name=l61 sig_type=std_logic lab=op_mid_src}
+C {lab_pin.sym} 4800 1330 0 1 {name=l62 sig_type=std_logic lab=op_mid}
+C {lab_pin.sym} 4800 1530 0 1 {name=l63 sig_type=std_logic lab=on_mid}
+C {lab_pin.sym} 4800 1630 0 1 {name=l64 sig_type=std_logic lab=on_src}
+C {lab_pin.sym} 4740 1280 0 0 {name=l65 sig_type=std_logic lab=fixref}
+C {lab_pin.sym} 4740 1380 0 0 {name=l66 sig_type=std_logic lab=pcasc}
+C {lab_pin.sym} 5260 1230 0 1 {name=l68 sig_type=std_logic lab=ocp_mid_src}
+C {lab_pin.sym} 5260 1330 0 1 {name=l69 sig_type=std_logic lab=ocp_mid}
+C {lab_pin.sym} 5260 1530 0 1 {name=l70 sig_type=std_logic lab=ocn_mid}
+C {lab_pin.sym} 5260 1630 0 1 {name=l71 sig_type=std_logic lab=ocn_src}
+C {lab_pin.sym} 5200 1280 0 0 {name=l72 sig_type=std_logic lab=fixref}
+C {lab_pin.sym} 5200 1380 0 0 {name=l73 sig_type=std_logic lab=pcasc}
+C {lab_pin.sym} 5200 1480 0 0 {name=l74 sig_type=std_logic lab=ncas_o}
+C {lab_pin.sym} 5200 1580 0 0 {name=l75 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 300 580 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 580 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2140 580 0 1 {name=l78 sig_type=std_logic lab=vss}
@@ -221,20 +224,30 @@ C {lab_pin.sym} 3980 1280 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 1380 0 1 {name=l130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 1580 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3860 1680 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4320 1180 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4440 1280 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4440 1380 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4440 1480 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4440 1580 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4320 1680 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4780 1180 0 0 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4900 1280 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4900 1380 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4900 1480 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4900 1580 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4780 1680 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4780 1180 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4900 1280 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4900 1380 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4900 1480 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4900 1580 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4780 1680 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5240 1180 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5360 1280 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5360 1380 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5360 1480 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5360 1580 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5240 1680 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 1100 0 0 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 1760 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1580 0 0 {name=l147 sig_type=std_logic lab=vag}
+C {lab_pin.sym} 1220 1580 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 1630 0 1 {name=l149 sig_type=std_logic lab=ibd}
+C {lab_pin.sym} 3820 1480 0 0 {name=l150 sig_type=std_logic lab=ncas_o}
+C {lab_pin.sym} 3980 1480 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3880 1530 0 1 {name=l152 sig_type=std_logic lab=fold_d}
+C {lab_pin.sym} 4280 1280 0 0 {name=l153 sig_type=std_logic lab=fixref}
+C {lab_pin.sym} 4440 1280 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4340 1400 0 1 {name=l155 sig_type=std_logic lab=ncas_o}
+C {lab_pin.sym} 4740 1580 0 0 {name=l156 sig_type=std_logic lab=fold}
 N 200 610 200 660 {}
 N 200 550 200 540 {}
 N 200 540 150 540 {}
@@ -375,12 +388,6 @@ N 620 1380 600 1380 {}
 N 620 1480 600 1480 {}
 N 620 1580 600 1580 {}
 N 1120 1710 1120 1760 {}
-N 1120 1650 1120 1640 {}
-N 1120 1640 1070 1640 {}
-N 1070 1640 1070 1680 {}
-N 1070 1680 1080 1680 {}
-N 1120 1640 1120 1540 {}
-N 1120 1540 1020 1540 {}
 N 1580 1210 1580 1230 {}
 N 1580 1230 1580 1250 {}
 N 1580 1310 1580 1320 {}
@@ -392,8 +399,6 @@ N 1580 1310 1580 1320 {}
 N 1580 1320 1530 1320 {}
 N 1530 1320 1530 1280 {}
 N 1530 1280 1540 1280 {}
-N 1120 1640 1530 1640 {}
-N 1530 1640 1530 1680 {}
 N 1530 1680 1540 1680 {}
 N 2040 1210 2040 1230 {}
 N 2040 1230 2040 1250 {}
@@ -445,35 +450,12 @@ N 3880 1230 3880 1250 {}
 N 3880 1310 3880 1330 {}
 N 3880 1330 3880 1350 {}
 N 3880 1410 3880 1430 {}
-N 3880 1430 3880 1460 {}
-N 3880 1460 3880 1540 {}
-N 3880 1540 3880 1550 {}
 N 3880 1610 3880 1630 {}
 N 3880 1630 3880 1650 {}
 N 3880 1150 3880 1100 {}
 N 3880 1710 3880 1760 {}
-N 3420 1430 3880 1430 {}
 N 3840 1280 3820 1280 {}
 N 3840 1380 3820 1380 {}
-N 3880 1550 3880 1540 {}
-N 3880 1540 3830 1540 {}
-N 3830 1540 3830 1580 {}
-N 3830 1580 3840 1580 {}
-N 4340 1210 4340 1230 {}
-N 4340 1230 4340 1250 {}
-N 4340 1310 4340 1330 {}
-N 4340 1330 4340 1350 {}
-N 4340 1410 4340 1430 {}
-N 4340 1430 4340 1450 {}
-N 4340 1510 4340 1530 {}
-N 4340 1530 4340 1550 {}
-N 4340 1610 4340 1630 {}
-N 4340 1630 4340 1650 {}
-N 4340 1150 4340 1100 {}
-N 4340 1710 4340 1760 {}
-N 4300 1280 4280 1280 {}
-N 4300 1380 4280 1380 {}
-N 4300 1480 4280 1480 {}
 N 4800 1210 4800 1230 {}
 N 4800 1230 4800 1250 {}
 N 4800 1310 4800 1330 {}
@@ -488,10 +470,22 @@ N 4800 1150 4800 1100 {}
 N 4800 1710 4800 1760 {}
 N 4760 1280 4740 1280 {}
 N 4760 1380 4740 1380 {}
-N 4760 1480 4740 1480 {}
-N 4760 1580 4740 1580 {}
-N 3880 1540 4290 1540 {}
-N 4290 1540 4290 1580 {}
+N 5260 1210 5260 1230 {}
+N 5260 1230 5260 1250 {}
+N 5260 1310 5260 1330 {}
+N 5260 1330 5260 1350 {}
+N 5260 1410 5260 1430 {}
+N 5260 1430 5260 1450 {}
+N 5260 1510 5260 1530 {}
+N 5260 1530 5260 1550 {}
+N 5260 1610 5260 1630 {}
+N 5260 1630 5260 1650 {}
+N 5260 1150 5260 1100 {}
+N 5260 1710 5260 1760 {}
+N 5220 1280 5200 1280 {}
+N 5220 1380 5200 1380 {}
+N 5220 1480 5200 1480 {}
+N 5220 1580 5200 1580 {}
 N 4290 1580 4300 1580 {}
 N 200 580 300 580 {}
 N 660 580 760 580 {}
@@ -533,14 +527,14 @@ N 3420 1680 3520 1680 {}
 N 3880 1280 3980 1280 {}
 N 3880 1380 3980 1380 {}
 N 3880 1580 3980 1580 {}
-N 4340 1280 4440 1280 {}
-N 4340 1380 4440 1380 {}
-N 4340 1480 4440 1480 {}
-N 4340 1580 4440 1580 {}
 N 4800 1280 4900 1280 {}
 N 4800 1380 4900 1380 {}
 N 4800 1480 4900 1480 {}
 N 4800 1580 4900 1580 {}
+N 5260 1280 5360 1280 {}
+N 5260 1380 5360 1380 {}
+N 5260 1480 5360 1480 {}
+N 5260 1580 5360 1580 {}
 N -100 0 660 0 {}
 N 660 0 1120 0 {}
 N 1120 0 1580 0 {}
@@ -565,7 +559,6 @@ N 2040 1100 3420 1100 {}
 N 3420 1100 3880 1100 {}
 N 3880 1100 4340 1100 {}
 N 4340 1100 4800 1100 {}
-N 4800 1100 5240 1100 {}
 N -100 1760 200 1760 {}
 N 200 1760 660 1760 {}
 N 660 1760 1120 1760 {}
@@ -576,7 +569,45 @@ N 2730 1760 3420 1760 {}
 N 3420 1760 3880 1760 {}
 N 3880 1760 4340 1760 {}
 N 4340 1760 4800 1760 {}
-N 4800 1760 5240 1760 {}
+N 980 1540 1120 1540 {}
+N 1120 1540 1120 1550 {}
+N 1120 1610 1120 1630 {}
+N 1120 1630 1120 1650 {}
+N 980 1540 980 1680 {}
+N 980 1680 1080 1680 {}
+N 1080 1580 1060 1580 {}
+N 1120 1580 1220 1580 {}
+N 1120 1540 1530 1540 {}
+N 1530 1540 1530 1680 {}
+N 3420 1430 3700 1430 {}
+N 3700 1430 3880 1430 {}
+N 3880 1430 3880 1440 {}
+N 3880 1440 3880 1450 {}
+N 3880 1510 3880 1530 {}
+N 3880 1530 3880 1550 {}
+N 3700 1430 3700 1580 {}
+N 3700 1580 3840 1580 {}
+N 3840 1480 3820 1480 {}
+N 3880 1480 3980 1480 {}
+N 3880 1430 4290 1430 {}
+N 4290 1430 4290 1580 {}
+N 4340 1100 4340 1250 {}
+N 4300 1280 4280 1280 {}
+N 4340 1280 4440 1280 {}
+N 4340 1310 4340 1400 {}
+N 4340 1400 4340 1480 {}
+N 4340 1480 4340 1520 {}
+N 4340 1520 4340 1550 {}
+N 4340 1580 4390 1580 {}
+N 4390 1580 4390 1520 {}
+N 4390 1520 4340 1520 {}
+N 4340 1610 4340 1760 {}
+N 4340 1480 4760 1480 {}
+N 4760 1580 4740 1580 {}
+N 4800 1100 5260 1100 {}
+N 5260 1100 5700 1100 {}
+N 4800 1760 5260 1760 {}
+N 5260 1760 5700 1760 {}
 T {5 uA in, pin near 0.65 V, W/L
 8 keeps tails out of triode} 350 569.6 0 0 0.2 0.2 {}
 T {2.5 uA, one unit of the diode} 810 574.8 0 0 0.2 0.2 {}
@@ -640,12 +671,16 @@ T {cascode, short for little load
 on x} 810 1469.6 0 0 0.2 0.2 {}
 T {z sink, four 4/2 units} 810 1574.8 0 0 0.2 0.2 {}
 T {0.2 V drop, matched} 810 1674.8 0 0 0.2 0.2 {}
-T {ibias diode, two 24/1 units ABBA
-with MO2, vdsat under 0.1 V} 1270 1669.6 0 0 0.2 0.2 {}
+T {ibias mirror input, two 24/1 units
+ABBA with MO2, vdsat under 0.1 V} 1270 1669.6 0 0 0.2 0.2 {}
+T {gate on vag, keeps ibd near ota_s so
+the tail ratio holds over temperature,
+two 65/0.18 units} 1270 1564.4 0 0 0.2 0.2 {}
 T {tail, two 24/1 units, 1:1} 2880 1674.8 0 0 0.2 0.2 {}
-T {W/L for 2 MHz near code 20, two
-35/1 units ABBA, low IC widens the span} 2650 1569.6 0 0 0.2 0.2 {}
-T {pair, two 35/1 units} 3110 1574.8 0 0 0.2 0.2 {}
+T {pair in weak inversion, gm/I holds
+over temperature, two 65/0.18 units
+ABBA} 2650 1564.4 0 0 0.2 0.2 {}
+T {pair, two 65/0.18 units} 3110 1574.8 0 0 0.2 0.2 {}
 T {ibias share, so every standing
 current follows the code} 1730 1669.6 0 0 0.2 0.2 {}
 T {0.08 V at tt, about twice that
@@ -665,32 +700,38 @@ T {small fast mirror, two 2/0.5 units
 ABBA with MO11} 2190 1669.6 0 0 0.2 0.2 {}
 T {z half into the fold, two units} 3570 1669.6 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 4030 1174.8 0 0 0.2 0.2 {}
-T {fix branch, 0.3 ibias standing, two
-34.56/2 units ABCCBA with the outputs} 4030 1274.8 0 0 0.2 0.2 {}
+T {fix branch, 0.3 ibias standing,
+two 34.56/2 units ABCCBA with
+the outputs} 4030 1264.4 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat at
 hot_lowv} 4030 1369.6 0 0 0.2 0.2 {}
-T {short fold diode, two 6/0.25 units
-ABCCBA with the copies, pole near 300 MHz} 4030 1564.4 0 0 0.2 0.2 {}
+T {fold diode under MO13C, two 6/0.25
+units ABCCBA with the copies} 4030 1569.6 0 0 0.2 0.2 {}
+T {cascode on ncas_o, diode drain at
+the drain voltage of the copies} 4030 1469.6 0 0 0.2 0.2 {}
+T {follower current from fixref} 4490 1274.8 0 0 0.2 0.2 {}
+T {PMOS follower of fold, sets
+ncas_o for MO13C, MOOC, MOOCC} 4490 1569.6 0 0 0.2 0.2 {}
 T {degeneration for the lp copy's
 match, mirror pole still high} 4030 1669.6 0 0 0.2 0.2 {}
-T {degeneration, 0.08 V at tt} 4490 1174.8 0 0 0.2 0.2 {}
-T {standing current of o, two units} 4490 1269.6 0 0 0.2 0.2 {}
-T {cascode, wide for low vdsat at
-hot_lowv} 4490 1369.6 0 0 0.2 0.2 {}
-T {cascode, keeps the node loss
-low} 4490 1469.6 0 0 0.2 0.2 {}
-T {fold copy to o, two units, ratio 1} 4490 1574.8 0 0 0.2 0.2 {}
-T {matched to RO13} 4490 1674.8 0 0 0.2 0.2 {}
 T {degeneration, 0.08 V at tt} 4950 1174.8 0 0 0.2 0.2 {}
-T {standing current of oc, two units} 4950 1269.6 0 0 0.2 0.2 {}
+T {standing current of o, two units} 4950 1269.6 0 0 0.2 0.2 {}
 T {cascode, wide for low vdsat at
 hot_lowv} 4950 1369.6 0 0 0.2 0.2 {}
-T {cascode, keeps the node loss
-low} 4950 1469.6 0 0 0.2 0.2 {}
-T {fold copy to oc, two units, ratio 1} 4950 1574.8 0 0 0.2 0.2 {}
+T {cascode on ncas_o like MO13C,
+keeps the node loss low} 4950 1469.6 0 0 0.2 0.2 {}
+T {fold copy to o, two units, ratio 1} 4950 1574.8 0 0 0.2 0.2 {}
 T {matched to RO13} 4950 1674.8 0 0 0.2 0.2 {}
+T {degeneration, 0.08 V at tt} 5410 1174.8 0 0 0.2 0.2 {}
+T {standing current of oc, two units} 5410 1269.6 0 0 0.2 0.2 {}
+T {cascode, wide for low vdsat at
+hot_lowv} 5410 1369.6 0 0 0.2 0.2 {}
+T {cascode on ncas_o like MO13C,
+keeps the node loss low} 5410 1469.6 0 0 0.2 0.2 {}
+T {fold copy to oc, two units, ratio 1} 5410 1574.8 0 0 0.2 0.2 {}
+T {matched to RO13} 5410 1674.8 0 0 0.2 0.2 {}
 T {Bias generator} 100 -90 0 0 0.4 0.4 {}
 T {DVCC input stage} 2400 -90 0 0 0.4 0.4 {}
 T {X and Z outputs} 100 1010 0 0 0.4 0.4 {}
 T {OTA} 1020 1010 0 0 0.4 0.4 {}
-T {o and oc copies} 4240 1010 0 0 0.4 0.4 {}
+T {o and oc copies} 4700 1010 0 0 0.4 0.4 {}
