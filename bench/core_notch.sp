@@ -1,6 +1,6 @@
 * bionic-biquad core notch: band-reject depth of the filter core at a fixed bias
 * ==============================================================================
-* core_notch.sp  Band-reject response of the core alone at code 21
+* core_notch.sp  Band-reject response of the core alone at code 24
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -13,17 +13,18 @@ vvag   vag_src 0    {vdd/2}
 rvag   vag_src vag  300
 
 * ------------------------------------------------------------------------------
-* Bias currents at code 21, PTAT as the bias block and the DAC deliver them
+* Bias currents at code 24, the code at which the extracted core calibrates at tt
 * ------------------------------------------------------------------------------
-* The schematic top gave 34.3 and 5.71 uA into ib2 and ib1 at code 18, tt,
-* 27 C, qsel = 01. Both scale with the DAC's 19 + code units, by 40/37 here.
-bbias1 vdd  bias1  i = 5.28u * (temper + 273.15) / 300.15
+* The top with the extracted core gave 34.8 and 9.09 uA into ib2 and ib1 and
+* 5.28 uA into each DVCCTA bias at code 24, tt, 27 C, qsel = 01. The row is
+* held at tt only, so the sources are fixed at those values.
+ibias1 vdd  bias1  5.28u
 rbias1 vdd  bias1  10meg
-bbias2 vdd  bias2  i = 5.28u * (temper + 273.15) / 300.15
+ibias2 vdd  bias2  5.28u
 rbias2 vdd  bias2  10meg
-bib1   vdd  ib1    i = 6.17u * (temper + 273.15) / 300.15
+iib1   vdd  ib1    9.09u
 rib1   vdd  ib1    10meg
-bib2   vdd  ib2    i = 37.1u * (temper + 273.15) / 300.15
+iib2   vdd  ib2    34.8u
 rib2   vdd  ib2    10meg
 
 * ------------------------------------------------------------------------------

@@ -58,7 +58,7 @@ set dvccta1 {
     XMO1       nfet_01v8         {ibias ibias vss vss}                  32      4
     XMO2       nfet_01v8         {ota_s1 ibias vss vss}                 16      4
     XMO3       nfet_01v8         {ota_s2 ibias vss vss}                 16      4
-    XRO1       res_generic_nd    {ota_s2 ota_s1}                        390     1
+    XRO1       res_generic_nd    {ota_s2 ota_s1}                        350     1
     XMO4       nfet_01v8_lvt     {fold1 z ota_s1 vss}                   46.72   0.5
     XMO5       nfet_01v8_lvt     {fold2 vag ota_s2 vss}                 46.72   0.5
     XMO6       nfet_01v8         {fixref ibias vss vss}                 8       4
@@ -136,10 +136,10 @@ set dvccta2 {
     XMXB4      nfet_01v8         {zn_mid nsink zn_src vss}              16      2
     XRXB2      res_high_po_0p69  {vss zn_src}                           41.35   -
     XMO1       nfet_01v8         {ibd ibias vss vss}                    48      1
-    XMOR       nfet_01v8_lvt     {ibias vag ibd vss}                    130     0.18
+    XMOR       nfet_01v8_lvt     {ibias vag ibd vss}                    208     0.18
     XMO2       nfet_01v8         {ota_s ibias vss vss}                  48      1
-    XMO4       nfet_01v8_lvt     {fold1 z ota_s vss}                    130     0.18
-    XMO5       nfet_01v8_lvt     {fold2 vag ota_s vss}                  130     0.18
+    XMO4       nfet_01v8_lvt     {fold1 z ota_s vss}                    208     0.18
+    XMO5       nfet_01v8_lvt     {fold2 vag ota_s vss}                  208     0.18
     XMO6       nfet_01v8         {fixref ibias vss vss}                 4.8     1
     XRO2       res_high_po_0p69  {fixref_src vdd}                       43.675  -
     XMO7       pfet_01v8_lvt     {fixref fixref fixref_src vdd}         23.04   2
@@ -223,8 +223,10 @@ set patterns {
     xd2   {D XMXA1 XMXB1 XMXB1 XMXA1 D}
     xd2   {D XMXA4 XMXB4 XMXB4 XMXA4 XMB6 XMXA4 XMXB4 XMXB4 XMXA4 D}
     xd2   {D XMO1 XMO2 XMO2 XMO1 D}
-    xd2   {D XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR D}
+    xd2   {D XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR
+           XMOR XMOR XMOR XMOR XMOR XMOR XMOR XMOR D}
     xd2   {D XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4
+           XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4
            XMO4 XMO5 XMO5 XMO4 XMO4 XMO5 XMO5 XMO4 D}
     xd2   {D XMOF1 XMOF2 XMOF2 XMOF1 D}
     xd2   {D XMO10 XMO11 XMO11 XMO10 D}
