@@ -61,27 +61,27 @@ right    vdd, vag, bias2, ib2, out_lp, x2, xs2
 
 `signoff run signoff/biquad_core.toml` checks DRC, LVS and extraction with
 capacitance only, and runs the row core_notch on the extracted core. The
-bench bench/core_notch.sp feeds the core from PTAT current sources at the
-currents of code 21, the code at which the extracted core calibrates at tt
-(bias1 and bias2 5.28 uA, ib1 6.17 uA, ib2 37.1 uA at 27 C, each with
-10 MOhm in parallel), drives fin through 1 kOhm and loads the outputs with
-5 kOhm to mid-supply. The results of that run on commit 06b5dd6, extracted
-layout, are listed in the following table.
+bench bench/core_notch.sp feeds the core from fixed current sources at the
+currents of code 24, the code at which the extracted core calibrates at tt
+(bias1 and bias2 5.28 uA, ib1 9.09 uA, ib2 34.8 uA, each with 10 MOhm in
+parallel), drives fin through 1 kOhm and loads the outputs with 5 kOhm to
+mid-supply. The results of that run on commit db68199, extracted layout, are
+listed in the following table.
 
 ===================  ===========================================  ============
 Check                Result                                       Met
 ===================  ===========================================  ============
 drc                  no violation, Magic full rules and KLayout   yes
-lvs                  246 devices and 18 ports match               yes
-pex                  7.61 pF of wiring capacitance                yes
-core_notch (tt)      32.8 dB, at least 20 dB                      yes
+lvs                  254 devices and 18 ports match               yes
+pex                  8.41 pF of wiring capacitance                yes
+core_notch (tt)      36.1 dB, at least 20 dB                      yes
 fault r1_on_x1       caught by LVS                                yes
-area                 242,122 um2 (1408 um by 172 um)
+area                 273,054 um2 (1561 um by 175 um)
 ===================  ===========================================  ============
 
 LVS counts the units of a device as one device, because netgen merges
-parallel devices in both netlists. The row is held at tt only, as the
-specification's function_notch row is. The figures of the core at the other
+parallel devices in both netlists; the layout draws 344 devices. The row is
+held at tt only, as the specification's function_notch row is. The figures of the core at the other
 corners come from the whole IP in signoff/biquad.toml and the crossing runs.
 Before the split into units, the same run on commit c7b09ee gave 170 devices,
 5.56 pF of wiring, 35.8 dB at code 18 and 151,171 um2 (934 um by 162 um).
@@ -106,7 +106,8 @@ DDA load (XMD7, XMD8)               D ABBA D, 2/1 um               D ABBA D, 4/0
 X and Z sources (XMXA1, XMXB1, C)   D ABCCBA D, 4/2 um             D ABBA D, 8/1 um
 X and Z sinks with diode XMB6       D ABC DD CBA D, 2/2 um         D ABBA D ABBA D, 4/2 um
 OTA tail mirror (XMO1, XMO2, ...)   D A B C A D A C B A D, 8/4 um  D ABBA D, 24/1 um
-OTA pair (XMO4, XMO5)               D ABBA D, 23.36/0.5 um         D ABBA D, 35/1 um
+OTA pair (XMO4, XMO5)               D ABBA D, 23.36/0.5 um         D (ABBA)x8 D, 13/0.18 um
+OTA2 tail replica (XMOR)            none                           D 16 units D, 13/0.18 um
 Fold sources (XMOF1, XMOF2)         D ABBA D, 15.36/2 um           D ABBA D, 51.84/1 um
 Fold mirror (XMO10, XMO11)          D ABBA D, 1/2 um               D ABBA D, 2/0.5 um
 Output sources (XMOFX and copies)   14 units of 19.2/2 um          D ABCCBA D, 34.56/2 um
@@ -114,6 +115,11 @@ Output sinks (XMO13 and copies)     14 units of 2/0.5 um           D ABCCBA D, 6
 R1, R2                              interleaved ABBA, dummies at the ends
 C1, C2                              common centroid ABBAABBA, ring of dummies
 ==================================  =============================  =================================
+
+OTA2's pair and its tail replica are two 104/0.18 um units a device in the
+schematic. Below L = 0.26 um the script draws only single-finger devices, so
+each unit is drawn as eight fingers of 13 um in cells of their own, 16 a
+device, in the widest W bin like the schematic's units (design notes 1.49).
 
 In DVCCTA1 the OTA tail group holds the diode XMO1 (four units), the half
 tails XMO2 and XMO3 (two each) and the fixref leg XMO6 (one unit, at the

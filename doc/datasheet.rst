@@ -99,30 +99,36 @@ en                              low while vdd ramps, then high for calibration
 The characteristics are given at the five sign-off corners, which stand for
 the specified range: tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R
 and C), fast (ff, 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C,
-high R and C) and cold_rclow (ss, 1.62 V, -40 C, low R and C). The 16
-crossings of process, supply, temperature and passives between them were
-run outside CI (make crossings on commit 06b5dd6) and held every row but
-one phase margin, which section 11 names.
+high R and C) and cold_rclow (ss, 1.62 V, -40 C, low R and C). The 32
+crossings of process (ss, ff, sf, fs), supply, temperature and passives
+between them were run outside CI (make crossings on commit db68199, "Crossings
+of the specified range"), and 9 of them missed a limit. At fs, 105 C with low
+R and C the calibrated Q reads 11.46 and 25.97, far outside its row, because
+the DAC's Q-range switch starves I_B1 there. The X2 loop keeps 43.3 to
+44.8 deg at ff and sf, 105 C, high R and C, the vag buffer's margin could not
+be read at sf, 1.62 V, -40 C, where start-up takes up to 5.47 us, and the
+tuning margin at code 63 falls to 0.7 % at fs, 1.62 V, 105 C, high R and C.
+Section 11 lists them.
 
 Every figure in the following table comes from transistors, with the filter
 core extracted from its layout (capacitance only), the other blocks from
 their schematics and the controller in Icarus through d_cosim, in the
-signoff run of signoff/biquad.toml on a clean clone of commit 06b5dd6. qsel is 01.
+signoff run of signoff/biquad.toml on a clean clone of commit db68199. qsel is 01.
 
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 Parameter                           Limit             tt          slow        fast        hot_lowv    cold_rclow  Testbench
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
-Calibrated code                                       21          49          7           45          12          calibrate
-f0 after calibration (ring-down)                      1.989 MHz   1.986 MHz   2.005 MHz   2.026 MHz   2.028 MHz   calibrate
-f0 error after calibration          at most 3 %       0.54 %      0.72 %      0.26 %      1.30 %      1.38 %      calibrate
+Calibrated code                                       24          48          8           50          9           calibrate
+f0 after calibration (ring-down)                      2.017 MHz   2.006 MHz   2.014 MHz   2.016 MHz   2.016 MHz   calibrate
+f0 error after calibration          at most 3 %       0.85 %      0.32 %      0.68 %      0.81 %      0.81 %      calibrate
 Calibration time after enable       at most 30 us     28.99 us    28.99 us    28.99 us    28.99 us    28.99 us    calibrate
-Band-pass Q after calibration       3.4 to 4.6        3.65        3.73        3.91        4.24        4.03        calibrate
-Band-pass THD, 100 mVpp at f0       at most 2 %       0.18 %      0.19 %      0.33 %      0.51 %      0.62 %      thd
-Supply power, calibrated            at most 0.7 mW    0.655 mW    0.619 mW    0.728 mW    0.960 mW    0.376 mW    calibrate
-Worst phase margin                  at least 45 deg   50.4 deg    49.9 deg    49.0 deg    47.1 deg    54.8 deg    stability
-Start-up settling after enable      at most 3 us      1.99 us     2.56 us     1.55 us     1.81 us     2.49 us     startup
-f0 at code 0 (band-reject null)     below 1.94 MHz    1.374 MHz   1.089 MHz   1.662 MHz   1.147 MHz   1.540 MHz   tuning
-f0 at code 63 (band-reject null)    above 2.06 MHz    2.568 MHz   2.066 MHz   3.116 MHz   2.109 MHz   2.891 MHz   tuning
+Band-pass Q after calibration       3.4 to 4.6        3.65        3.68        3.89        3.98        3.95        calibrate
+Band-pass THD, 100 mVpp at f0       at most 2 %       0.15 %      0.18 %      0.24 %      0.13 %      0.67 %      thd
+Supply power, calibrated            at most 0.7 mW    0.686 mW    0.567 mW    0.796 mW    0.999 mW    0.353 mW    calibrate
+Worst phase margin                  at least 45 deg   49.6 deg    51.9 deg    48.1 deg    45.7 deg    56.3 deg    stability
+Start-up settling after enable      at most 3 us      2.55 us     2.77 us     2.82 us     2.32 us     2.60 us     startup
+f0 at code 0 (band-reject null)     below 1.94 MHz    1.335 MHz   1.076 MHz   1.654 MHz   1.078 MHz   1.605 MHz   tuning
+f0 at code 63 (band-reject null)    above 2.06 MHz    2.634 MHz   2.138 MHz   3.236 MHz   2.116 MHz   3.148 MHz   tuning
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 
 The supply power is specified at tt only, and the other corners are given
@@ -135,14 +141,14 @@ The following figures are specified at tt, in the same run.
 ==============================================  ================  ============  ====================================
 Parameter                                       Limit             tt            Testbench
 ==============================================  ================  ============  ====================================
-Low-pass offset current, sigma of 30 samples    at most 0.5 uA    0.377 uA      offset, at code 21
-Worst f0 error after calibration, 10 samples    at most 4 %       1.88 %        calibrate, latch offset included
-Band-pass Q after calibration, 10 samples       3.4 to 4.6        3.42 to 3.84  calibrate
-Band-reject depth at its null, code 21          at least 20 dB    31.4 dB       notch (null at 1.905 MHz)
+Low-pass offset current, sigma of 30 samples    at most 0.5 uA    0.467 uA      offset, at code 21
+Worst f0 error after calibration, 10 samples    at most 4 %       2.37 %        calibrate, latch offset included
+Band-pass Q after calibration, 10 samples       3.4 to 4.6        3.48 to 3.82  calibrate
+Band-reject depth at its null, code 21          at least 20 dB    33.9 dB       notch (null at 1.895 MHz)
 ==============================================  ================  ============  ====================================
 
 At cold_rclow the same 10 samples of the calibrate testbench give Q from
-3.54 to 4.46 and f0 within 1.55 %.
+3.56 to 4.47 and f0 within 3.34 %.
 
 The model of the filter (veriloga/biquad.va) takes its parameters from block
 runs of both DVCCTAs, the DAC and the bias at each corner, and from the
@@ -155,19 +161,19 @@ an input step, the top's from the -3 dB width of its band-pass response.
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
 Parameter                           Limit             tt          slow        fast        hot_lowv    cold_rclow
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
-Code (model f0 nearest 2.000 MHz)                     26          58          10          51          15
-f0, model                                             1.998 MHz   2.000 MHz   2.003 MHz   1.998 MHz   1.993 MHz
-f0, extracted top                                     2.009 MHz   2.014 MHz   2.014 MHz   2.005 MHz   2.009 MHz
-f0, model against top               at most 3 %       0.57 %      0.69 %      0.52 %      0.35 %      0.80 %
-Q, model                            3.4 to 4.6        3.71        3.83        3.83        4.71        3.89
-Q, extracted top                                      3.65        3.82        3.85        4.85        4.00
-Band-reject depth, model                              27.4 dB     22.4 dB     49.6 dB     16.7 dB     24.0 dB
-Band-reject depth, extracted top                      31.2 dB     23.5 dB     31.7 dB     16.6 dB     19.1 dB
+Code (model f0 nearest 2.000 MHz)                     26          53          10          53          12
+f0, model                                             1.993 MHz   2.000 MHz   2.008 MHz   1.995 MHz   2.015 MHz
+f0, extracted top                                     2.005 MHz   2.018 MHz   2.018 MHz   2.005 MHz   2.028 MHz
+f0, model against top               at most 3 %       0.57 %      0.92 %      0.52 %      0.46 %      0.63 %
+Q, model                            3.4 to 4.6        3.62        3.68        3.82        4.04        3.71
+Q, extracted top                                      3.66        3.73        3.87        4.07        3.95
+Band-reject depth, model                              28.3 dB     24.3 dB     45.6 dB     18.5 dB     22.8 dB
+Band-reject depth, extracted top                      39.7 dB     36.8 dB     25.2 dB     21.1 dB     15.3 dB
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
 
 Under 10 mismatch samples at tt (model_notch testbench, same run) the
-model's band-reject depth lies between 25.6 and 29.5 dB, against the stretch
-aim of 40 dB, and its Q between 3.57 and 3.84.
+model's band-reject depth lies between 27.2 and 31.6 dB, against the stretch
+aim of 40 dB, and its Q between 3.52 and 3.69.
 
 The calibration controller meets its own checks (sar_bench, 0 failed checks
 from three starts) and passes the reset test in Icarus with no unknown output
@@ -195,29 +201,30 @@ to reset, and the next rise of en starts a new calibration.
 The calibration's figures are given in the following table. They come from
 the calibrate testbench (transistors, extracted core, the controller in
 Icarus through d_cosim) in the signoff run of signoff/biquad.toml on a clean
-clone of commit 06b5dd6, with en raised 10 ns after a rising edge of clk_ref, the
+clone of commit db68199, with en raised 10 ns after a rising edge of clk_ref, the
 phase that gives the longest time to done.
 
 ================================  ==========  ==========  ==========  ==========  ==========
 Parameter                         tt          slow        fast        hot_lowv    cold_rclow
 ================================  ==========  ==========  ==========  ==========  ==========
-Final code                        21          49          7           45          12
+Final code                        24          48          8           50          9
 Locked                            yes         yes         yes         yes         yes
 Done after enable                 28.99 us    28.99 us    28.99 us    28.99 us    28.99 us
-f0 error after calibration        0.54 %      0.72 %      0.26 %      1.30 %      1.38 %
-One code step in f0               1.25 %      0.74 %      1.92 %      0.78 %      1.61 %
+f0 error after calibration        0.85 %      0.32 %      0.68 %      0.81 %      0.81 %
+One code step in f0               1.16 %      0.75 %      1.85 %      0.72 %      1.79 %
 ================================  ==========  ==========  ==========  ==========  ==========
 
-One code step moves f0 by at most half the step in I_B2, 0.9 uA against
-I_B2 = 0.9 uA (19 + code). The calibration locks when done is high, the code
+One code step moves f0 by about half the step in I_B2, 0.81 uA against
+I_B2 = 0.81 uA (19 + code) at tt. The calibration locks when done is high, the code
 lies from 1 to 62 and f0 is within two such steps of 2.000 MHz.
 
 .. image:: calibration.png
 
 The plot shows the code and the band-pass current against time during a
 calibration at tt (calibration testbench of plots/biquad_plots.toml, through
-`make plots` on commit 06b5dd6, transistors with the extracted core). The code steps through
-32, 16, 24, 20, 22 and 21, and a 10 mV input step at 34 us starts the
+`make plots` on commit fd51b12, whose circuit is that of db68199, transistors
+with the extracted core). The code steps through 32, 16, 24, 28, 26 and 25
+and ends at 24, and a 10 mV input step at 34 us starts the
 ring-down from which f0 and Q are taken.
 
 .. image:: tuning.png
@@ -226,14 +233,14 @@ f0 rises with the code at every corner, as a successive approximation needs,
 and 2.000 MHz lies inside the range with margin at both ends. The plot gives
 f0 (the band-reject null) of the extracted top against the code at the five
 corners (f0_code testbench of plots/biquad_plots.toml, through `make
-plots` on commit 06b5dd6).
+plots` on commit fd51b12).
 
 The calibration was also run outside CI in the following cases (make
 long-runs and make model-runs, recorded in "Long runs on transistors",
 sections 2, 5 and 8). With en dropped during calibration and raised 2 us later, the
 calibration started again and ended locked 28.99 us after the second rise, at
-tt (code 21) and at hot_lowv (code 45). A 20 mV step of vag during
-calibration at tt left the final code at 21, the code without the step. On
+tt (code 24) and at hot_lowv (code 50). A 20 mV step of vag during
+calibration at tt left the final code at 24, the code without the step. On
 the model, the controller reached the right code from seven starts whose
 right codes were 0, 10, 20, 30, 40, 50 and 60, each with done at 28.99 us.
 
@@ -242,21 +249,22 @@ right codes were 0, 10, 20, 30, 40, 50 and 60, each with done at 28.99 us.
 
 qsel selects the ratio of I_B1 to I_B2 in four steps, and so sets Q. The
 following table gives the band-pass Q (from the -3 dB width of out_bp) at tt
-with the code held at 21, the code to which the extracted core calibrates
-at tt (qsel testbench of plots/biquad_plots.toml, transistors with the
-extracted core, `signoff sim plots/biquad_plots.toml qsel --corner tt` on
-commit 06b5dd6).
+with the code held at 21, three steps below the code to which the extracted
+core calibrates at tt, where the band-pass peak lies at 1.950 MHz (qsel
+testbench of plots/biquad_plots.toml, transistors with the extracted core,
+`signoff sim plots/biquad_plots.toml qsel --corner tt` on commit fd51b12,
+whose circuit is that of db68199).
 
 ====  ==========
 qsel  Q at tt
 ====  ==========
-00    3.50
-01    3.65
-10    3.81
-11    3.99
+00    3.49
+01    3.61
+10    3.73
+11    3.87
 ====  ==========
 
-Each step raises Q by about 4.5 %, because OTA1's degeneration passes only
+Each step raises Q by about 3.5 %, because OTA1's degeneration passes only
 part of the step in I_B1 on to gm1. qsel = 01 is the setting for which every
 figure of this datasheet is given.
 
@@ -266,55 +274,68 @@ figure of this datasheet is given.
 Mismatch moves f0 and Q after calibration. The following table gives the
 calibrate testbench with 10 mismatch samples at each corner (make long-runs,
 "Long runs on transistors", section 6, transistors with the extracted core,
-commit 06b5dd6). The rows f0_mismatch (at tt) and q_mismatch (at tt and
+commit db68199). The rows f0_mismatch (at tt) and q_mismatch (at tt and
 cold_rclow) hold the same samples in CI.
 
 ==========  =====  ============  ========================  ====  ============
 Corner      Code   Sample codes  Worst f0 error, samples   Q     Sample Q
 ==========  =====  ============  ========================  ====  ============
-tt          21     17 to 24      1.88 %                    3.65  3.42 to 3.84
-slow        49     41 to 57      1.87 %                    3.73  3.54 to 3.90
-fast        7      4 to 9        1.30 %                    3.91  3.60 to 4.20
-hot_lowv    45     40 to 47      2.17 %                    4.24  4.08 to 4.36
-cold_rclow  12     8 to 16       1.55 %                    4.03  3.54 to 4.46
+tt          24     20 to 29      2.37 %                    3.65  3.48 to 3.82
+slow        48     41 to 59      4.44 %                    3.68  3.55 to 5.04
+fast        8      6 to 11       2.23 %                    3.89  3.72 to 4.12
+hot_lowv    50     44 to 55      4.61 %                    3.98  3.94 to 4.83
+cold_rclow  9      6 to 14       3.34 %                    3.95  3.56 to 4.47
 ==========  =====  ============  ========================  ====  ============
 
-Every sample stays within 3 % in f0 and within 3.4 to 4.6 in Q. The low-pass
-output offset has a sigma of 0.430 uA over 200 samples at tt ("Long runs on transistors",
-section 7), against 0.5 uA.
+The specification sets f0 under mismatch at tt, where every sample stays
+within 4 %. At the other corners the project holds each sample to the rows
+f0_cal (3 %) and q_cal (3.4 to 4.6), and five samples miss them: the fifth
+draw at slow (f0 4.44 % high, Q 5.04) and at hot_lowv (4.61 %, Q 4.83), the
+eighth at slow (4.11 %) and two at cold_rclow (3.04 and 3.34 %). These misses
+stand in the pending list of the project, and their cause is not yet traced
+(section 11). The low-pass output offset has a sigma of 0.451 uA over 200
+samples at tt ("Long runs on transistors", section 7), against 0.5 uA.
 
 8 Temperature drift after calibration
 =====================================
 
-The calibration does not follow temperature afterwards. The following table
-gives f0 (the band-reject null) with the code held from a calibration at one
-end of the temperature range, at typical process and 1.80 V (make long-runs,
-"Long runs on transistors", section 3, transistors with the extracted core,
-commit 06b5dd6).
+The calibration runs once, after en rises, and the code is then held while the
+die's temperature moves. The following table gives f0 (the band-pass peak)
+and Q with the code of a calibration at one end of the temperature range held
+at -40, 27 and 105 C, with the same process, supply and R and C (make
+long-runs, "Long runs on transistors", section 3, transistors with the
+extracted core, commit db68199). f0 is given as its departure from
+2.000 MHz, so the calibration's own error is included.
 
-=============  =======  ====  ===============  ===============  =========  ===========
-Calibrated at  Held at  Code  f0 at cal (MHz)  f0 held (MHz)    Drift (%)  Drift (%/K)
-=============  =======  ====  ===============  ===============  =========  ===========
--40 C          105 C    25    1.9151           1.9949           +4.17      +0.0288
-105 C          -40 C    21    1.9151           1.8368           -4.09      +0.0282
-=============  =======  ====  ===============  ===============  =========  ===========
+===========================  =============  ====  =========  =========  =========  =======  =======  =======
+Process, supply, R and C     Calibrated at  Code  f0 -40 C   f0 27 C    f0 105 C   Q -40 C  Q 27 C   Q 105 C
+===========================  =============  ====  =========  =========  =========  =======  =======  =======
+tt, 1.80 V                   -40 C          24    +0.73 %    +0.88 %    -0.31 %    3.60     3.64     3.74
+tt, 1.80 V                   105 C          25    +1.82 %    +1.97 %    +0.77 %    3.61     3.65     3.75
+ss, 1.62 V, high R and C     -40 C          48    +0.32 %    +0.92 %    -0.44 %    3.67     3.73     3.92
+ss, 1.62 V, high R and C     105 C          50    +1.70 %    +2.31 %    +0.90 %    3.69     3.76     3.97
+ss, 1.62 V, low R and C      -40 C          9     +0.77 %    +1.58 %    +0.92 %    3.94     3.87     3.89
+ss, 1.62 V, low R and C      105 C          9     +0.77 %    +1.58 %    +0.92 %    3.94     3.87     3.89
+ff, 1.98 V, low R and C      -40 C          7     +1.21 %    +0.79 %    -1.00 %    3.73     3.73     3.85
+ff, 1.98 V, low R and C      105 C          8     +3.05 %    +2.60 %    +0.77 %    3.74     3.74     3.86
+===========================  =============  ====  =========  =========  =========  =======  =======  =======
 
-The null is read on the AC grid of the run, 400 points a decade (0.58 %
-apart), so each f0 carries up to 0.3 % of reading error. f0 rises by about
-0.029 %/K with the code held, so a change of 25 K moves f0
-by about 0.7 %. The IP must be calibrated again (en low, then high) after the
-die temperature has changed by more than 25 K since the last calibration, so
-that the drift stays within a quarter of the 3 % that f0 may err after
-calibration. Note that the sign of the drift is the opposite of the -0.026 %/K
-that R3's coefficient alone would give, and its cause has not been traced.
+f0 stays within 3 % of 2.000 MHz and Q within 3.4 to 4.6 in every case but
+one: at ff, 1.98 V, low R and C, the code of a calibration at 105 C (8) puts
+f0 3.05 % high at -40 C. There one code step moves f0 by 1.85 %, and with the
+code held f0 rises by 2.3 % from 105 to -40 C, so the case misses when the
+calibration at 105 C ends above 2.000 MHz, as it does here (0.68 % in the
+ring-down of the calibration run). The case stands in the pending list of
+the project (section 11).
 
 9 Responses and distortion
 ==========================
 
 The responses of the three outputs at tt are plotted below (response testbench
-of plots/biquad_plots.toml through `make plots` on commit 06b5dd6, transistors
-with the extracted core, code 21). The band-pass peak lies at 1.995 MHz and
-the band-reject null at 1.905 MHz. The null lies below the pole because the
+of plots/biquad_plots.toml through `make plots` on commit fd51b12, whose
+circuit is that of db68199, transistors with the extracted core, code 21,
+three steps below the code to which tt calibrates). The band-pass peak lies
+at 1.950 MHz and the band-reject null at 1.895 MHz. The null lies below the pole because the
 delay of OTA1 and node c in the damping loop acts as a negative capacitance at
 node a, which raises the pole and leaves the null in place.
 
@@ -323,9 +344,9 @@ node a, which raises the pole and leaves the null in place.
 Band-pass THD rises with the square of the input amplitude, as the plot from
 the model shows (make model-runs, recorded with its commit in "Long runs on
 transistors", section 8, the model at its typical values, a 2.000 MHz tone).
-The model gives 0.118 % at 100 mVpp, where the transistors give the figure of
-section 4, and 2.1 % at 400 mVpp. Its third harmonic dominates, at -58.6 dBc
-for 100 mVpp in a spectrum of 512 periods.
+The model gives 0.050 % at 100 mVpp, where the transistors give the figure of
+section 4, and 0.88 % at 400 mVpp. Its third harmonic dominates, at -66.0 dBc
+for 100 mVpp.
 
 .. image:: thd.png
 
@@ -334,12 +355,13 @@ for 100 mVpp in a spectrum of 512 periods.
 
 The filter core (both DVCCTAs, R1 to R3, the lead resistor, C1 and C2 and
 the hold switches) is drawn in Magic from the PDK's device generators by
-layout/biquad_core.tcl. It measures 1408 um by 172 um (242,122 um2), with
+layout/biquad_core.tcl. It measures 1561 um by 175 um (273,054 um2), with
 every pin on metal3 at its left or right edge. Input pairs and mirrors are
 split into equal units and drawn in common centroid with dummies. C1 and C2
 are 8 units each in one array with a ring of dummies. DRC is clean and LVS
-matches 246 devices and 18 ports (signoff run of signoff/biquad_core.toml).
-The core holds 7.61 pF of extracted wiring capacitance, and every testbench
+matches 254 devices and 18 ports, from 344 drawn devices (signoff run of
+signoff/biquad_core.toml on commit db68199). The core holds 8.41 pF of
+extracted wiring capacitance, and every testbench
 simulates the extracted core. "Layout of the filter core" gives the placement
 and its exceptions. The other blocks (DAC, bias, vag buffer, mux and latch) are
 schematics and are not drawn yet.
@@ -352,18 +374,25 @@ schematics and are not drawn yet.
 The following points are open in this release and stand in the pending list
 of the project with their reasons.
 
-- The project's row on the model's Q (3.4 to 4.6 at the code where the
-  model's band-reject null lies nearest 2.000 MHz) reads 4.71 at hot_lowv.
-  The extracted top gives 4.85 at that code, six steps above its calibrated
-  code, so the figure describes the circuit, not an error of the model.
-- At the crossing ff, 1.62 V, 105 C with high R and C the X2 loop keeps
-  44.6 deg of phase margin against 45 deg.
+- With the code held from a calibration at 105 C, f0 at ff, 1.98 V, low R
+  and C lies 3.05 % above 2.000 MHz at -40 C, against 3 % (section 8).
+- Under mismatch, five of the 40 samples at slow, hot_lowv and cold_rclow
+  calibrate 3.04 to 4.61 % off, and two of them reach a Q of 4.83 and 5.04
+  (section 7). The samples at tt meet the specification's rows.
+- At fs, 105 C with low R and C, the DAC's Q-range switch starves I_B1, and
+  Q after calibration reads 11.46 at 1.62 V and 25.97 at 1.98 V, where the
+  calibration does not lock.
+- The X2 loop keeps 43.3 to 44.8 deg at four crossings at 105 C with high R
+  and C, against 45 deg. At sf, 1.62 V, -40 C the vag buffer's margin could
+  not be read, and start-up takes 4.68 and 5.47 us against 3 us.
+- f0 at code 63 lies 1.5 % and 0.7 % above 2.000 MHz at ff and fs, 1.62 V,
+  105 C, high R and C, against the project's 3 %.
 - Some resistor groups of the core are not yet interleaved, and a few bias
   devices stand apart from the mirrors that they feed.
 - The stretch row on the notch depth under mismatch (40 dB, model) is not
   met. Its figure is given in section 4.
-- The latch's kick at its inputs is 25 to 40 % of the signal that it decides
-  on, against the 7 % that the project set for it, although f0 after
-  calibration meets its rows at every corner and under mismatch.
+- The latch's kick at its inputs is 37 to 46 % of the signal that it decides
+  on, against the 7 % that the project set for it ("Long runs on
+  transistors", section 4).
 - Only the filter core is drawn. The other blocks are simulated from their
   schematics with estimated wire loads.

@@ -11,8 +11,8 @@ Design notes
 Each note gives a failure met while designing, its cause and the fix now in
 the design. Every figure comes from the schematic netlists at the named
 corner. Notes 1.14 and 1.20 come from the calibrate testbench of
-signoff/biquad.toml, and notes 1.31 to 1.33 from the testbenches and runs
-that they name. The other figures come from block testbenches used while the
+signoff/biquad.toml, and notes 1.31 to 1.33 and 1.43 to 1.49 from the
+testbenches and runs that they name. The other figures come from block testbenches used while the
 blocks were designed, which are not part of the project and are not run by
 CI.
 
@@ -40,6 +40,7 @@ CI.
    inversion coefficient (W/L 70 and 11.67 at L = 1 um), and the DAC has a
    base leg of 25 units, so 2.000 MHz lies inside the range at every corner
    with 3.8 % margin at slow and 5.5 % at fast.
+   OTA2's pair has since moved to weak inversion (note 1.43).
 
 1.5 Degeneration drop at the top code
    Standing currents that scale with ibias pushed a 0.2 V degeneration drop to
@@ -417,8 +418,134 @@ CI.
    the calibrated codes it fell as well, from 3.67 to 3.63, 3.59 and 3.56 at
    tt (code 21) and from 4.60 to 4.49, 4.39 and 4.30 at hot_lowv (code 45).
    The typical mismatch samples of q_mismatch already reach 3.42, so none is
-   built, and the model_q row stands in signoff/pending with its figure of
-   4.71.
+   built. After the drift fix (notes 1.43 to 1.47) the model's Q at
+   hot_lowv's null code (53) is 4.04, and the model_q row is met at the five
+   corners (3.62 to 4.04, signoff run on commit db68199).
+
+1.43 f0 with the code held across temperature
+   The long runs' drift group on commit 89b79f7 (make long-runs RUNS=drift,
+   extracted core) calibrated at -40 C and at 105 C and held each code
+   across the range. Seven of its eight cases missed: at tt the code of
+   -40 C (25) put f0 3.79 % high at 27 C and 3.91 % high at 105 C, and the
+   code of 105 C (21) 4.30 % low at -40 C; at ss, 1.62 V with low R and C
+   the code of -40 C (12) put f0 6.55 % high at 27 C and 7.62 % high at
+   105 C. The calibration does not run again, so the row f0_cal held only at
+   the temperature of the calibration.
+
+   With the code held, f0^2 = gm2 / (C1 C2 R3) follows gm2 against R3. The
+   terms, traced on the schematic core at tt between -40 and 27 C, were
+   OTA2's pair near an inversion coefficient of 1 (lvt, L = 1 um), whose gm
+   at a PTAT current fell with temperature (-4.4 % of f0), R3's poly
+   coefficient (+1.4 %), the tail mirror of OTA2, whose diode and tail saw
+   different drain voltages (-1.5 % of current at -40 C, more at ss,
+   1.62 V), the fold diode against the output copies, whose drains differed
+   the same way (-2.4 % at ss, 1.62 V, -40 C), and the PMOS switches of the
+   DAC's Q range, which leaked 0.7 uA into pd at ff, 105 C (-2.6 % of I_B2).
+   Current laws that add a linear or a square term to iref, and a servo of
+   gm2 against a replica resistor, were worked on the schematic and dropped:
+   each law fitted one process only, and the servo cost tuning range and
+   power.
+
+   The fix removes each term. OTA2's pair is two 104/0.18 um lvt units a
+   side in weak inversion, so gm2 = I_B2 / (2 n UT), and the DAC reference
+   is the PTAT current scaled by an n-diffusion resistor over a poly one
+   (RRA over RRB in the bias), so gm2 follows the ratio of the two
+   resistors. A vag-gated replica of the pair (XMOR) holds the drain of
+   OTA2's tail diode at the tail node. In both DVCCTAs a cascode (XMO13C)
+   under a PMOS follower of the fold node (XMOFS, with XMOFB) holds the fold
+   diode's drain at the drains of the output copies, whose cascodes share
+   its gate. The Q-range switches of the DAC are NMOS lvt. The drift group
+   on commit db68199 (extracted core) holds f0 within 2.31 % of 2.000 MHz and
+   Q within 3.60 to 3.97 in seven of its eight cases. The eighth, at ff,
+   1.98 V with low R and C, misses by 0.05 % (point 3.10).
+
+1.44 Q over R and C after the drift fix
+   With OTA2 in weak inversion, the calibrated gm2, and with it I_B1 and
+   gm1, follow C^2 R3, so Q = w0 C1 R2 / (gm1 R1) fell as R and C rose. A
+   working copy of the fix gave Q 3.57 at tt and at slow and 4.18 at
+   cold_rclow (calibrate testbench at each corner, extracted core). OTA1's
+   degeneration holds gm1 near 1 / Rs where the current is high, and Q
+   then follows Rs C1 instead, so a larger share of Rs in 1 / gm1 + Rs
+   flattens Q over R and C. AC runs of the top at fixed codes (extracted
+   core, exploration decks outside the project) judged the attempts, with
+   Q read at the codes nearest 2.000 MHz at tt, slow, fast, hot_lowv and
+   cold_rclow.
+
+   Attempt 1, Rs 400 um (was 310 um) with I_B1 1.4 times: Q 3.90 to 4.07 at
+   four corners, but 18 to 50 at hot_lowv (note 1.45). Attempt 2, OTA1's
+   pair three times wider at Rs 400 um: Q 4.2 to 4.8, no flatter. Attempt 3,
+   Rs 500 um with I_B1 1.8 times: Q 4.4 to 4.8 and no stable hot_lowv.
+   Attempt 4, Rs 380 um with I_B1 1.25 times and the headroom fix of note
+   1.45: Q 3.86, 3.92, 4.03, 4.50 and 4.17. Attempt 5, Rs 400 um with I_B1
+   1.4 times and that fix: 3.90, 4.00, 4.04, 4.40 and 4.08, with AC mismatch
+   samples from 3.66 to 3.98 at tt and from 3.56 to 4.27 at cold_rclow, but
+   0.72 mW at tt (note 1.46). Attempt 6 is built: Rs 390 um, now 350 um
+   (note 1.47), with I_B1 = 0.26 I_B2 (1.3 times). The signoff run on commit
+   db68199 gives Q 3.65, 3.68, 3.89, 3.98 and 3.95 at the five corners, with 10 samples from 3.48 to 3.82 at tt
+   and from 3.56 to 4.47 at cold_rclow.
+
+1.45 OTA1's fold node at hot_lowv
+   With I_B1 1.4 times, OTA1's fold node rose to 1.24 V at hot_lowv, code 47
+   (operating point on the schematic core), because its fold diode, an
+   nfet_01v8 whose source stood 0.47 V up on 52.5 um of degeneration,
+   needed 0.81 V of gate drive. The PMOS cascode of the fold (XMOF2C, gate
+   at pcasc, 0.50 V) then had 8 mV across it, as in note 1.23 for OTA2. The
+   fold diode and its copies are lvt, on 30 um of degeneration (0.13 V at
+   tt), and the ocal copy's resistor follows at 7.259 um. Near the calibrated
+   code at hot_lowv, Q then rises by about 3 % over five codes, where it
+   rose by 11 %.
+
+1.46 Supply power after the Q fix
+   The larger I_B1 raised the supply power at tt to about 0.72 mW against
+   0.7 mW (AC runs at code 24, extracted core, less the latch's current,
+   which is off after calibration). The DAC drew I_B2 / 1.2 in its PMOS
+   diode besides I_B2 and I_B1 (point 3.4). Its ib_dac diode is now eight
+   units and the ib2 mirror twelve against the diode's five, so the diode
+   carries I_B2 / 2.4 and the DAC's own current falls by about 15 uA at tt.
+   The DAC's unit is 0.34 uA at tt. RRB is 260 um (was 290 um), so
+   I_B2 = 0.81 uA (19 + code) at tt, 27 C, and the codes sit inside the
+   range with at least 5.8 % of margin (f0 at code 63 at hot_lowv, tuning
+   testbench in the signoff run on commit db68199).
+
+1.47 Low-pass offset and the wider OTA2 pair
+   With OTA2's pair at two 65/0.18 um units a side, the signoff run on
+   commit f667676 gave an lp_offset sigma of 0.513 uA over 30 samples at tt
+   (limit 0.5 uA, was 0.377 uA with the 35/1 um units), because the
+   offset of the pair scales as one over the root of its gate area. At
+   two 104/0.18 um units, with the replica XMOR at the same size, the offset
+   testbench gives 0.464 uA (30 samples, extracted core). The larger gate
+   load raised Q after calibration by about 2.5 %, and Rs went from 390 to
+   350 um.
+
+   The same run on f667676 had one of 10 tt samples calibrate 4.07 % high
+   (f0_mismatch, limit 4 %, code 28 where the others lay within 1.35 %).
+   Its decisions, traced with the same draws, were wrong at codes 24 and
+   28, where the DC level at ocal stepped by 30 to 40 mV between trials:
+   that sample's ocal copy was 3.6 uA off balance. Over 20 samples at tt
+   code 24 the DC at ocal has a sigma of 66 mV on the extracted core, 53 mV
+   on the schematic core, and 46 mV on the schematic of commit 06b5dd6
+   (operating points with the latch's 50 kOhm load). The latch is AC-coupled
+   at about 2 us, so each code change leaves a step that has not settled at
+   the next decision. The draws of the later commits miss no sample (point
+   3.9).
+
+1.48 Detector lead after the changes
+   With the circuit of notes 1.43 to 1.46, the calibration ended 1.30 to
+   1.86 % low at four corners and did not lock at slow and hot_lowv
+   (calibrate testbench, extracted core). The lead capacitor C1 of the mux
+   was 9.6/9.6 um. At 10.8 and 11.4 um the error grew to 2.6 and 3.3 %; at
+   8 um it was 0.19 to 0.48 % high at the five corners, and at 7 um up to
+   2.17 % high. C1 is 8/8 um (about 135 fF).
+
+1.49 Short gates in the drawn core
+   LVS of the first drawing of OTA2's 0.18 um pair reported vag shorted to
+   ib2. Below L = 0.26 um the kit's generator contacts the gates of a
+   multi-finger device on both sides, and the script's gate strap over all
+   the poly contacts covered source and drain. Those devices are now drawn
+   as single-finger units of 13 um (16 units a device), and the script
+   stops with an error on a multi-finger device under 0.26 um. The
+   n-diffusion resistor was drawn at the generator's default width of
+   0.42 um until the script passed its width.
 
 2 Testbenches
 -------------
@@ -612,9 +739,10 @@ CI.
 -------------
 
 These points are not covered by a row yet, or are met with little margin.
-Points 3.1 to 3.6 were seen at the schematic level, in the block testbenches
-named in section 1, and point 3.7 comes from the crossing run that it names.
-They stay open for the next design pass.
+Points 3.1 to 3.6 were first seen at the schematic level, in the block
+testbenches named in section 1. Their later figures, and those of points 3.7
+to 3.10, come from the runs that they name. They stay open for the next
+design pass.
 
 3.1 Loop delay against its budget
    The raw excess delay of the two-integrator loop fell from 6.2 to 7.2 ns to
@@ -637,9 +765,10 @@ They stay open for the next design pass.
    2.9 uA, which holds vag near 60 mV while en is low.
 
 3.4 DAC supply current
-   I_B2 flows twice in the DAC, once in its PMOS diode and once as ib2, so the
-   DAC's own overhead is about I_B2 (42 uA at code 31) against 20 uA planned
-   for the DAC and the bias together. Supply power still meets its row.
+   The DAC's PMOS diode carries I_B2 / 2.4 besides ib2 and ib1 (note 1.46),
+   about 14.5 uA at tt, code 24, against 20 uA planned for the DAC and the
+   bias together. Supply power meets its row with 14 uW of margin at tt
+   (0.686 mW, signoff run on commit db68199).
 
 3.5 Latch at the fast corner
    The latch resolves 0.2 mV at ff, 1.98 V, 105 C, and decisions of 0.1 mV
@@ -652,43 +781,63 @@ They stay open for the next design pass.
    the latch were redrawn last, and netgen matches each of their netlists
    uniquely against the labels-only one it replaced.
 
-3.7 Thin margins at the crossings
-   The run of make crossings on the extracted core split into units (doc/
-   crossings.rst, commit 06b5dd6) calibrated and locked at all 16
-   crossings, with Q from 3.56 to 4.43 and f0 at most 1.41 % off. It missed one row: the X2 loop keeps 44.6 deg
-   at ff, 1.62 V, 105 C with high R and C (limit 45 deg, was 45.6 deg before
-   the split), and this case stands in signoff/pending. The tuning margin at
-   code 63 is 3.3 % at slow. The long runs (doc/long_runs.rst) also show the
-   latch's kick at 25 to 40 % of the signal it decides on, against the 7 %
-   that the project set for it, with the kick arriving during regeneration,
-   and a failed kick measurement at slow, where the latch outputs did not
-   split within 40 ns. f0 with the code held rises by about 0.028 %/K, where
-   the plan expected -0.026 %/K, and the band-reject null lies about 4 %
-   below the ring-down f0 at tt (1.905 MHz at code 21 in the notch
-   testbench), which note 1.42 explains. None of these is mended yet.
+3.7 The crossings of commit db68199
+   make crossings on commit db68199 (doc/crossings.rst, extracted core) ran
+   every testbench at the 32 crossings of process (ss, ff, sf, fs), supply,
+   temperature and passives, and 9 crossings missed a limit. The worst are
+   at fs, 105 C with low R and C, where the calibrated Q reads 11.46 at
+   1.62 V and 25.97 at 1.98 V (f0 28.55 % off, not locked). An operating
+   point of the top at code 21 at fs, 1.98 V, 105 C, low R and C (the
+   stability deck with its loops closed, by hand) traced it to the Q-range
+   switch of the DAC: the gate of the selected I_B1 leg reaches pd through
+   two NMOS lvt in series whose bodies sit at vss while pd is at 1.43 V, so
+   they conduct weakly, and that gate sits 0.24 V above pd, against 1 mV at
+   ff. I_B1 falls to 2.2 uA against 12 uA at ff, and OTA1's damping is lost. These
+   NMOS switches replaced PMOS ones that leaked at ff, 105 C (note 1.43),
+   and the sf and fs crossings were first run after that change.
 
-   One trial on the X2 margin was run on a working copy of commit 06b5dd6
-   and is not built. With CD1 of DVCCTA2 at 13/13 um (about 340 fF, was
-   12/12 um) in its schematic and in the layout, the X2 loop keeps 47.4 deg
-   at that crossing (make crossings BENCHES=stability CORNERS=
-   ff_1v62_105_rchigh, extracted core), and the worst margins at the five
-   corners are 50.4, 49.9, 51.6, 48.5 and 54.8 deg (stability testbench at
-   each corner, extracted core). The
-   slower loop raises Q after calibration: 3.71 at tt with 10 samples from
-   3.44 to 3.88, 4.33 at hot_lowv (code 45) and 4.11 at cold_rclow with 10
-   samples from 3.58 to 4.45, with f0 0.55, 1.30 and 1.39 % high (calibrate
-   testbench, extracted core). The calibrate testbench at slow and fast, the
-   thd, startup, tuning, notch and offset testbenches, the model bench, the
-   other crossings and the long runs were not run on it, and the higher Q at
-   hot_lowv moves the model's Q there further from the project's row, so the
-   change waits for a whole run of all of them.
+   The X2 loop keeps 43.3 to 44.8 deg at ff and sf, 105 C, high R and C, at
+   sf, 1.62 V, -40 C the vag buffer's loop gain has no unity crossing, so
+   the stability testbench reads no margin, and start-up there settles in
+   4.68 and 5.47 us. f0 at code 63 lies 1.5 % and 0.7 % above 2.000 MHz at
+   ff and fs, 1.62 V, 105 C, high R and C. The 16 ss and ff crossings of
+   commit 06b5dd6 had missed only the X2 margin (44.6 deg). Each miss
+   stands in signoff/pending, and none is mended yet.
 
 3.8 Notch depth under mismatch
    The stretch row notch_depth asks for 40 dB at the band-reject null under
-   mismatch on the model. The model gives 25.6 to 29.5 dB over 10 samples at
-   tt (model_notch testbench, signoff run on commit 06b5dd6), and 27.4 dB without
-   mismatch, against 31.2 dB for the extracted top at the same code. The
+   mismatch on the model. The model gives 27.2 to 31.6 dB over 10 samples at
+   tt (model_notch testbench, signoff run on commit db68199), and 28.3 dB
+   without mismatch, against 39.7 dB for the extracted top at the same code
+   (26, model bench in the same run). The
    residue at the null comes from the net loop delay and the losses at nodes
    a and b, so a deeper null needs a lead that follows the loop's delay over
    the code range (point 3.1). The row gates nothing and is printed.
 
+3.9 DC level at ocal under mismatch
+   Over 20 samples at tt, code 24, the DC level at ocal has a sigma of 66 mV
+   on the extracted core against 46 mV on the schematic of commit 06b5dd6
+   (note 1.47). The latch is AC-coupled at about 2 us, so a code change
+   leaves a step that has not settled at the next decision. On commit
+   db68199 the calibrate testbench with 10 samples at each corner (make
+   long-runs, extracted core) kept every tt sample within 2.37 %, but five
+   of the 40 samples at slow, hot_lowv and cold_rclow calibrated 3.04 to
+   4.61 % high, and two of them read a Q of 5.04 and 4.83. The fifth draw
+   at slow was run again at its final code 51 through the drift testbench
+   (the same draws, extracted core, signoff sim by hand): its band-pass peak
+   lies at 2.087 MHz with a Q of 6.10, against 2.048 MHz and 3.71 without
+   mismatch, and no node of the core's operating point moves by more than
+   14 mV. That draw raises Q through the small-signal gains rather than by
+   taking a device out of saturation, and its calibration ended about six
+   codes high. The other samples that missed were not traced. A coupling
+   that settles within a decision window, or an ocal copy with a smaller
+   offset, is not built.
+
+3.10 Drift residue at ff with low R and C
+   With the code held, f0 at ff, 1.98 V with low R and C rises by about
+   2.3 % from 105 to -40 C (drift group of make long-runs on commit
+   db68199, extracted core), where one code step is 1.85 %. The calibration
+   at 105 C ended 0.68 % above 2.000 MHz at code 8, and that code put f0
+   3.05 % high at -40 C, against 3 %. The other cases keep at most 2.31 %.
+   A smaller slope at ff, or a calibration that ends below 2.000 MHz where
+   f0 will rise, would close it; neither is built.

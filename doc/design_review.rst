@@ -103,18 +103,21 @@ testbench, row or run that covers it.
        closed by this fix: at ss, 1.62 V, -40 C with low R and C it
        calibrated to code 9 with Q 5.44 and THD 3.64 %. Finding 17 covers the
        fix, and the crossing table (make crossings) records the crossings.
-       On the extracted core split into units (make crossings, commit
-       06b5dd6) that crossing calibrates to code 12 with Q 4.03
-       and THD 0.62 %, and THD is at most 1.44 % at all 16 crossings.
+       On commit db68199 (make crossings, extracted core) that crossing
+       calibrates to code 9 with Q 3.95 and THD 0.67 %, and THD is at most
+       0.96 % at 30 of the 32 crossings; at fs, 105 C with low R and C the
+       DAC's Q-range switch starves I_B1 and THD reads 5.97 and 12.41 %
+       (signoff/pending).
    * - 9
      - Calibration at -40 C and use at 105 C. R3's coefficient moves f0 by
        -3.7 % with the code held.
      - serious, no row
-     - None in this release. The datasheet gives the drift and a rule to
-       recalibrate after a 25 K change.
-     - Calibration at -40 C and use at 105 C, and the reverse (make
-       long-runs, section 3). The datasheet gives the drift that it
-       measured and the rule to recalibrate.
+     - Point D5: OTA2's pair in weak inversion on a PTAT current scaled by
+       n-diffusion over poly, and mirror drains held equal.
+     - Drift rows of make long-runs (section 3): on commit db68199 seven of
+       eight cases hold f0 within 2.31 % and Q within 3.60 to 3.97; ff,
+       1.98 V, low R and C from 105 C reads 3.05 % at -40 C
+       (signoff/pending).
    * - 10
      - Fast corner. Mirrors sized for the offset budget put 7 to 10 ns of
        delay into the two-integrator loop, and Q reaches 4.7 to 5.0.
@@ -144,10 +147,11 @@ testbench, row or run that covers it.
        At ff and ss, 1.62 V, 105 C with high R and C, f0 fell as the code
        rose above about 36, and calibration ended at code 55 with f0 31.4 %
        (ff) and 28.1 % (ss) low. At ff, 1.98 V, -40 C with low R and C it
-       ended at code 4. Findings 14 and 16 cover the fix. On the extracted
-       core split into units (make crossings, commit 06b5dd6)
-       the codes span 6 to 49 over the 16 crossings, f0 after calibration is
-       within 1.41 % and f0 rises at every code step checked.
+       ended at code 4. Findings 14 and 16 cover the fix. On commit db68199
+       (make crossings, extracted core) the codes span 7 to 55 over the 32
+       crossings, f0 after calibration is within 2.13 % at all but fs,
+       1.98 V, 105 C with low R and C (28.55 %, not locked, signoff/pending)
+       and f0 rises at every code step checked.
    * - 13
      - Typical corner. The loop's excess delay tau_e adds a negative
        conductance at node a. Retuning I_B1 restores Q, but the band-reject
@@ -180,8 +184,8 @@ testbench, row or run that covers it.
        degenerated fold mirrors), so the fixed lead falls to 340 Ohm on the
        schematic. The drawn core and the slower X loops add about 0.8 ns,
        and the lead is 400 Ohm on the core split into units, with Q from
-       3.65 to 4.24 at the five corners on the extracted core (signoff run,
-       commit 06b5dd6).
+       3.65 to 3.98 at the five corners on the extracted core (signoff run,
+       commit db68199).
      - q_cal at five corners; q_mismatch (10 samples, the project's own
        row); function_notch.
    * - 16
@@ -189,12 +193,12 @@ testbench, row or run that covers it.
        I_B2^0.72, so the 3.5 to 1 DAC spans about 2.5 to 1 in gm2 against
        the 2.53 to 1 that 3 % margins need.
      - serious
-     - Base leg of 19 units with the unit raised to 0.9 uA, so the DAC spans
-       4.3 to 1 in current. The margins are at least 9 % at every corner on
-       the schematic and at least 3.3 % (slow, code 63) on the extracted
-       core split into units. At the 16 crossings the least is 3.2 % (ff,
-       1.62 V, -40 C, high R and C, code 63; make crossings, commit
-       06b5dd6).
+     - Base leg of 19 units, so the DAC spans 4.3 to 1 in current, with a
+       unit of 0.81 uA at tt. The margins are at least 5.8 % (hot_lowv,
+       code 63) at the five corners on the extracted core (signoff run,
+       commit db68199). At the 32 crossings two fall below 3 %: 1.5 % and
+       0.7 % at ff and fs, 1.62 V, 105 C, high R and C (make crossings,
+       signoff/pending).
      - tuning rows at five corners.
    * - 17
      - cold_rclow. w0 C R1 = 5.9 and x = 0.54, so THD scales to 2.0 to
@@ -229,8 +233,8 @@ testbench, row or run that covers it.
        units at the corner, the wiring capacitance at a, b, c, x1, x2 and the
        lead from its extracted capacitors, and gm2 against code from the DAC
        and bias driving the DVCCTAs.
-     - model_f0 at five corners (0.35 to 0.80 %, signoff run on
-       commit 06b5dd6, model against the extracted top).
+     - model_f0 at five corners (0.46 to 0.92 %, signoff run on
+       commit db68199, model against the extracted top).
    * - 21
      - tt. Without the 400 Ohm lead and the node losses, the model's net
        loop delay is +3.5 ns, its Q 4.65 against 3.86 and its notch 15 dB
@@ -270,17 +274,18 @@ testbench, row or run that covers it.
      - The circuit fault is a slip in DVCCTA2's schematic only (the Z source
        units at half width), which the block runs read and the drawn core
        does not.
-     - the fault dvccta2_z_copy_half (caught by spec:model_f0 with 8.3 to
-       12.6 % at the five corners, signoff run on commit 06b5dd6).
+     - the fault dvccta2_z_copy_half (caught by spec:model_f0 with 8.9 to
+       12.5 % at the five corners, signoff run on commit db68199).
 
 2 Review of the drawn core
 --------------------------
 
 The drawn core was reviewed against the specification and the plan after it
 met every transistor row at the five corners and the 16 crossings. The review
-found four points that do not stand as the specification and the plan ask.
-They are listed in the following table with the fix and the run that now
-covers each.
+found four points that do not stand as the specification and the plan ask
+(D1 to D4). Point D5 came later, from a calibrated code held across the
+temperature range. They are listed in the following table with the fix and
+the run that now covers each.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +332,9 @@ covers each.
      - make long-runs writes doc/long_runs.rst, a generated record with the
        commit and command of every run, failures included.
      - make long-runs, outside CI.
+   * - D5
+     - tt, code 25 from -40 C held at 105 C: f0 3.91 % high.
+     - serious
+     - Weak-inversion OTA2 pair, n-diffusion over poly reference, matched
+       mirror drains (design notes 1.43).
+     - Drift rows, make long-runs.

@@ -36,7 +36,7 @@ The band-pass current of DVCCTA1 is copied at ratio 4 into a 50 kOhm load.
 The latch samples it at each rising edge of clk_ref while the mux drives the
 filter with a square wave made from the same clock. A sample above vag means
 that f0 lies above the clock, and the controller clears the trial bit. The
-DAC sets the tail current of OTA2 to I_B2 = 0.9 uA (19 + code), and the tail
+DAC sets the tail current of OTA2 to I_B2 = 0.81 uA (19 + code) at tt, and the tail
 of OTA1 follows at the ratio chosen by qsel, so Q tracks the tuning. Nodes a
 and b of the filter are held at vag until the controller starts the
 calibration.
@@ -44,7 +44,7 @@ calibration.
 ## 2 Results
 
 Every figure below comes from one whole `signoff run signoff/biquad.toml`, the
-command that CI runs, on a clean clone of commit 06b5dd6, with KLU as
+command that CI runs, on a clean clone of commit db68199, with KLU as
 ngspice's solver. The transistor rows simulate the extracted core
 (layout/biquad_core.tcl, capacitance only) with the other leaf cells from
 xschem, the top in SPICE and the controller in Icarus through d_cosim. The
@@ -53,52 +53,63 @@ parameters the model bench takes from block runs at each corner, against the
 extracted top. The corners are
 tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff,
 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
-cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 21,
-49, 7, 45 and 12. The run ended SIGNOFF OPEN, with one row of the project's
-own open (model_q, below), and biquad_core ended SIGNOFF PASS (DRC, LVS,
-extraction, core_notch).
+cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 24,
+48, 8, 50 and 9. Every row was met. That run had no lock to compare, so it
+ended SIGNOFF FAIL on one item only: the pending row of the model's Q, which
+the run found met and which is now removed. biquad_core ended SIGNOFF PASS
+(DRC, LVS, extraction, core_notch).
 
 The rows of the specification and of the project are listed in the following
 table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.54 % | 0.72 % | 0.26 % | 1.30 % | 1.38 % | calibrate |
+| f0_cal, f0 error after calibration | at most 3 % | 0.85 % | 0.32 % | 0.68 % | 0.81 % | 0.81 % | calibrate |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
-| q_cal | 3.4 to 4.6 | 3.65 | 3.73 | 3.91 | 4.24 | 4.03 | calibrate |
-| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.377 uA | | | | | offset |
-| f0_mismatch, worst of 10 samples | at most 4 % | 1.88 % | | | | | calibrate |
-| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.42 to 3.84 | | | | 3.54 to 4.46 | calibrate |
-| thd_bp | at most 2 % | 0.18 % | 0.19 % | 0.33 % | 0.51 % | 0.62 % | thd |
-| power | at most 0.7 mW | 0.655 mW | | | | | calibrate |
+| q_cal | 3.4 to 4.6 | 3.65 | 3.68 | 3.89 | 3.98 | 3.95 | calibrate |
+| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.467 uA | | | | | offset |
+| f0_mismatch, worst of 10 samples | at most 4 % | 2.37 % | | | | | calibrate |
+| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.48 to 3.82 | | | | 3.56 to 4.47 | calibrate |
+| thd_bp | at most 2 % | 0.15 % | 0.18 % | 0.24 % | 0.13 % | 0.67 % | thd |
+| power | at most 0.7 mW | 0.686 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
-| function_notch, code 21 | at least 20 dB | 31.4 dB | | | | | notch |
-| stability, worst phase margin | at least 45 deg | 50.4 deg | 49.9 deg | 49.0 deg | 47.1 deg | 54.8 deg | stability |
-| startup | at most 3 us | 1.99 us | 2.56 us | 1.55 us | 1.81 us | 2.49 us | startup |
-| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 31.3 % | 45.6 % | 16.9 % | 42.7 % | 23.0 % | tuning |
-| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 28.4 % | 3.3 % | 55.8 % | 5.4 % | 44.5 % | tuning |
+| function_notch, code 21 | at least 20 dB | 33.9 dB | | | | | notch |
+| stability, worst phase margin | at least 45 deg | 49.6 deg | 51.9 deg | 48.1 deg | 45.7 deg | 56.3 deg | stability |
+| startup | at most 3 us | 2.55 us | 2.77 us | 2.82 us | 2.32 us | 2.60 us | startup |
+| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 33.2 % | 46.2 % | 17.3 % | 46.1 % | 19.7 % | tuning |
+| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 31.7 % | 6.9 % | 61.8 % | 5.8 % | 57.4 % | tuning |
 | tuning_monotonic (project) | 1 | 1 | 1 | 1 | 1 | 1 | tuning |
-| model_f0, model f0 against the extracted top | at most 3 % | 0.57 % | 0.69 % | 0.52 % | 0.35 % | 0.80 % | model |
-| model_q (project), model Q at its own code | 3.4 to 4.6 | 3.71 | 3.83 | 3.83 | 4.71, open | 3.89 | model |
-| notch_depth (stretch), model, 10 samples | at least 40 dB | 25.6 to 29.5 dB | | | | | model_notch |
+| model_f0, model f0 against the extracted top | at most 3 % | 0.57 % | 0.92 % | 0.52 % | 0.46 % | 0.63 % | model |
+| model_q (project), model Q at its own code | 3.4 to 4.6 | 3.62 | 3.68 | 3.82 | 4.04 | 3.71 | model |
+| notch_depth (stretch), model, 10 samples | at least 40 dB | 27.2 to 31.6 dB | | | | | model_notch |
 | logic_bench, failed checks | 0 | 0 | | | | | sar_bench |
 | logic_reset, unknown outputs | 0 | 0 | | | | | sar_reset (Icarus) |
 | logic_setup, slow and fast, 5 % derate | at least 0 ns | 47.9 ns | | | | | sar_flow |
 | logic_hold, slow and fast, 5 % derate | at least 0 ns | 0.24 ns | | | | | sar_flow |
 | logic_route, routing and DRC violations | 0 | 0 | | | | | sar_flow |
 
-The model's Q at hot_lowv misses the project's own row. The model bench
-evaluates it at the code where the model's band-reject null lies nearest
-2.000 MHz, six steps above the code to which the circuit calibrates, and the
-extracted top gives 4.85 there, so the miss belongs to the circuit at that
-code and not to the model. It stands in signoff/pending with its analysis,
-and note 1.42 of the design notes records three trials. The four planted faults are each
+The four planted faults are each
 caught by the check they aim at: R3's length slipped by a decimal point in
 the core (tuning_high), DVCCTA2's Z source units at half width in its
 schematic only (model_f0), cmp inverted in the controller (logic_bench), and
 R1 strapped to x1 in the layout (LVS of signoff/biquad_core.toml). That
 run shared the machine's 8 cores with the crossing and long runs, so its
 wall time does not stand for CI's.
+
+The calibration runs once, and its code is then held while the die's
+temperature moves. Calibrated at one end of -40 to 105 C and read at -40, 27
+and 105 C, f0 stays within 2.31 % of 2.000 MHz and Q within 3.60 to 3.97 in
+seven of the eight cases of make long-runs (tt at 1.80 V; ss at 1.62 V with
+high and with low R and C; ff at 1.98 V with low R and C). The eighth, ff
+calibrated at 105 C and read at -40 C, puts f0 3.05 % high against 3 %
+(doc/long_runs.rst, section 3). That case, five of the mismatch samples at
+slow, hot_lowv and cold_rclow (section 6 there) and the latch's kick miss the
+project's checks and stand in signoff/pending. So do 9 of the 32 crossings
+of make crossings (doc/crossings.rst): at fs, 105 C with low R and C the
+DAC's Q-range switch starves I_B1 and Q after calibration reads 11.46 and
+25.97, the X2 loop keeps 43.3 to 44.8 deg at four crossings, the vag buffer
+has no readable margin and start-up takes up to 5.47 us at sf, 1.62 V,
+-40 C, and the tuning margin at code 63 falls to 0.7 %.
 
 The datasheet (doc/datasheet.rst) gives these figures with the plots. The
 crossings of the range are recorded in doc/crossings.rst, and the long runs
@@ -163,11 +174,11 @@ everything that failed stands in signoff/pending, which lists every row and
 part of the specification that is not met or not built yet, with its reason.
 
 The crossings of the specified range are run outside CI, because they take
-about four CPU-hours. `make crossings` runs the calibrate, thd, stability,
-startup and tuning testbenches at all 16 combinations of process (ss, ff),
-supply, temperature and passives, JOBS (6) simulations at a time, and writes
-the generated table doc/crossings.rst. BENCHES and CORNERS, as comma lists,
-rerun a subset.
+about seven CPU-hours. `make crossings` runs the calibrate, thd, stability,
+startup and tuning testbenches at all 32 combinations of process (ss, ff, sf,
+fs), supply, temperature and passives, JOBS (6) simulations at a time, and
+writes the generated table doc/crossings.rst. BENCHES and CORNERS, as comma
+lists, rerun a subset.
 
 `make model-runs` runs the long cases on the model outside CI (band-pass
 THD against amplitude, a long spectrum and calibration from seven starts) in
