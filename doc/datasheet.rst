@@ -101,36 +101,33 @@ the specified range: tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R
 and C), fast (ff, 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C,
 high R and C) and cold_rclow (ss, 1.62 V, -40 C, low R and C). The 32
 crossings of process (ss, ff, sf, fs), supply, temperature and passives
-between them were run outside CI (make crossings on commit db68199, and on
-commit 5c17e68 at the eight ff and fs crossings at 105 C, "Crossings of the
-specified range"), and 7 of them missed a limit. The X2 loop keeps 43.3 to
+between them were run outside CI (make crossings on commit db68199, "Crossings
+of the specified range"), and 9 of them missed a limit. At fs, 105 C with low
+R and C the calibrated Q reads 11.46 and 25.97, far outside its row, because
+the DAC's Q-range switch starves I_B1 there. The X2 loop keeps 43.3 to
 44.8 deg at ff and sf, 105 C, high R and C, the vag buffer's margin could not
-be read at sf, 1.62 V, -40 C, where start-up takes up to 5.47 us, and at fs,
-1.62 V, 105 C, high R and C Q after calibration reads 4.65 and the tuning
-margin at code 63 falls to 0.8 %. Section 11 lists them.
+be read at sf, 1.62 V, -40 C, where start-up takes up to 5.47 us, and the
+tuning margin at code 63 falls to 0.7 % at fs, 1.62 V, 105 C, high R and C.
+Section 11 lists them.
 
 Every figure in the following table comes from transistors, with the filter
 core extracted from its layout (capacitance only), the other blocks from
 their schematics and the controller in Icarus through d_cosim, in the
-signoff run of signoff/biquad.toml on a clean clone of commit db68199, except
-the fast column, which comes from `signoff sim` of each testbench at fast on
-commit 5c17e68 (the DAC's Q-range switches, which moved I_B1 at ff, 105 C;
-at the other corners they move the gate of the I_B1 leg by less than
-0.3 mV). qsel is 01.
+signoff run of signoff/biquad.toml on a clean clone of commit db68199. qsel is 01.
 
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 Parameter                           Limit             tt          slow        fast        hot_lowv    cold_rclow  Testbench
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 Calibrated code                                       24          48          8           50          9           calibrate
 f0 after calibration (ring-down)                      2.017 MHz   2.006 MHz   2.014 MHz   2.016 MHz   2.016 MHz   calibrate
-f0 error after calibration          at most 3 %       0.85 %      0.32 %      0.69 %      0.81 %      0.81 %      calibrate
+f0 error after calibration          at most 3 %       0.85 %      0.32 %      0.68 %      0.81 %      0.81 %      calibrate
 Calibration time after enable       at most 30 us     28.99 us    28.99 us    28.99 us    28.99 us    28.99 us    calibrate
-Band-pass Q after calibration       3.4 to 4.6        3.65        3.68        3.84        3.98        3.95        calibrate
-Band-pass THD, 100 mVpp at f0       at most 2 %       0.15 %      0.18 %      0.23 %      0.13 %      0.67 %      thd
-Supply power, calibrated            at most 0.7 mW    0.686 mW    0.567 mW    0.802 mW    0.999 mW    0.353 mW    calibrate
+Band-pass Q after calibration       3.4 to 4.6        3.65        3.68        3.89        3.98        3.95        calibrate
+Band-pass THD, 100 mVpp at f0       at most 2 %       0.15 %      0.18 %      0.24 %      0.13 %      0.67 %      thd
+Supply power, calibrated            at most 0.7 mW    0.686 mW    0.567 mW    0.796 mW    0.999 mW    0.353 mW    calibrate
 Worst phase margin                  at least 45 deg   49.6 deg    51.9 deg    48.1 deg    45.7 deg    56.3 deg    stability
-Start-up settling after enable      at most 3 us      2.55 us     2.77 us     1.56 us     2.32 us     2.60 us     startup
-f0 at code 0 (band-reject null)     below 1.94 MHz    1.335 MHz   1.076 MHz   1.656 MHz   1.078 MHz   1.605 MHz   tuning
+Start-up settling after enable      at most 3 us      2.55 us     2.77 us     2.82 us     2.32 us     2.60 us     startup
+f0 at code 0 (band-reject null)     below 1.94 MHz    1.335 MHz   1.076 MHz   1.654 MHz   1.078 MHz   1.605 MHz   tuning
 f0 at code 63 (band-reject null)    above 2.06 MHz    2.634 MHz   2.138 MHz   3.236 MHz   2.116 MHz   3.148 MHz   tuning
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 
@@ -157,8 +154,8 @@ The model of the filter (veriloga/biquad.va) takes its parameters from block
 runs of both DVCCTAs, the DAC and the bias at each corner, and from the
 resistor segments, MIM units and wiring of the extracted core. The model bench
 picks the code at which the model's band-reject null lies nearest 2.000 MHz
-and runs the extracted top at the same code. Its figures, from the same runs
-(fast on commit 5c17e68), are given in the following table. The model's Q comes from the ring-down of
+and runs the extracted top at the same code. Its figures, from the same run,
+are given in the following table. The model's Q comes from the ring-down of
 an input step, the top's from the -3 dB width of its band-pass response.
 
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
@@ -168,10 +165,10 @@ Code (model f0 nearest 2.000 MHz)                     26          53          10
 f0, model                                             1.993 MHz   2.000 MHz   2.008 MHz   1.995 MHz   2.015 MHz
 f0, extracted top                                     2.005 MHz   2.018 MHz   2.018 MHz   2.005 MHz   2.028 MHz
 f0, model against top               at most 3 %       0.57 %      0.92 %      0.52 %      0.46 %      0.63 %
-Q, model                            3.4 to 4.6        3.62        3.68        3.74        4.04        3.71
-Q, extracted top                                      3.66        3.73        3.83        4.07        3.95
-Band-reject depth, model                              28.3 dB     24.3 dB     45.7 dB     18.5 dB     22.8 dB
-Band-reject depth, extracted top                      39.7 dB     36.8 dB     25.3 dB     21.1 dB     15.3 dB
+Q, model                            3.4 to 4.6        3.62        3.68        3.82        4.04        3.71
+Q, extracted top                                      3.66        3.73        3.87        4.07        3.95
+Band-reject depth, model                              28.3 dB     24.3 dB     45.6 dB     18.5 dB     22.8 dB
+Band-reject depth, extracted top                      39.7 dB     36.8 dB     25.2 dB     21.1 dB     15.3 dB
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
 
 Under 10 mismatch samples at tt (model_notch testbench, same run) the
@@ -204,9 +201,8 @@ to reset, and the next rise of en starts a new calibration.
 The calibration's figures are given in the following table. They come from
 the calibrate testbench (transistors, extracted core, the controller in
 Icarus through d_cosim) in the signoff run of signoff/biquad.toml on a clean
-clone of commit db68199 (fast from `signoff sim` on commit 5c17e68), with en
-raised 10 ns after a rising edge of clk_ref, the phase that gives the longest
-time to done.
+clone of commit db68199, with en raised 10 ns after a rising edge of clk_ref, the
+phase that gives the longest time to done.
 
 ================================  ==========  ==========  ==========  ==========  ==========
 Parameter                         tt          slow        fast        hot_lowv    cold_rclow
@@ -214,7 +210,7 @@ Parameter                         tt          slow        fast        hot_lowv  
 Final code                        24          48          8           50          9
 Locked                            yes         yes         yes         yes         yes
 Done after enable                 28.99 us    28.99 us    28.99 us    28.99 us    28.99 us
-f0 error after calibration        0.85 %      0.32 %      0.69 %      0.81 %      0.81 %
+f0 error after calibration        0.85 %      0.32 %      0.68 %      0.81 %      0.81 %
 One code step in f0               1.16 %      0.75 %      1.85 %      0.72 %      1.79 %
 ================================  ==========  ==========  ==========  ==========  ==========
 
@@ -278,15 +274,15 @@ figure of this datasheet is given.
 Mismatch moves f0 and Q after calibration. The following table gives the
 calibrate testbench with 10 mismatch samples at each corner (make long-runs,
 "Long runs on transistors", section 6, transistors with the extracted core,
-commit db68199, fast on commit 5c17e68). The rows f0_mismatch (at tt) and
-q_mismatch (at tt and cold_rclow) hold the same samples in CI.
+commit db68199). The rows f0_mismatch (at tt) and q_mismatch (at tt and
+cold_rclow) hold the same samples in CI.
 
 ==========  =====  ============  ========================  ====  ============
 Corner      Code   Sample codes  Worst f0 error, samples   Q     Sample Q
 ==========  =====  ============  ========================  ====  ============
 tt          24     20 to 29      2.37 %                    3.65  3.48 to 3.82
 slow        48     41 to 59      4.44 %                    3.68  3.55 to 5.04
-fast        8      7 to 11       2.01 %                    3.84  3.70 to 4.06
+fast        8      6 to 11       2.23 %                    3.89  3.72 to 4.12
 hot_lowv    50     44 to 55      4.61 %                    3.98  3.94 to 4.83
 cold_rclow  9      6 to 14       3.34 %                    3.95  3.56 to 4.47
 ==========  =====  ============  ========================  ====  ============
@@ -308,7 +304,7 @@ die's temperature moves. The following table gives f0 (the band-pass peak)
 and Q with the code of a calibration at one end of the temperature range held
 at -40, 27 and 105 C, with the same process, supply and R and C (make
 long-runs, "Long runs on transistors", section 3, transistors with the
-extracted core, commit db68199, and 5c17e68 for the ff cases). f0 is given as its departure from
+extracted core, commit db68199). f0 is given as its departure from
 2.000 MHz, so the calibration's own error is included.
 
 ===========================  =============  ====  =========  =========  =========  =======  =======  =======
@@ -320,15 +316,15 @@ ss, 1.62 V, high R and C     -40 C          48    +0.32 %    +0.92 %    -0.44 % 
 ss, 1.62 V, high R and C     105 C          50    +1.70 %    +2.31 %    +0.90 %    3.69     3.76     3.97
 ss, 1.62 V, low R and C      -40 C          9     +0.77 %    +1.58 %    +0.92 %    3.94     3.87     3.89
 ss, 1.62 V, low R and C      105 C          9     +0.77 %    +1.58 %    +0.92 %    3.94     3.87     3.89
-ff, 1.98 V, low R and C      -40 C          7     +1.21 %    +0.79 %    -1.00 %    3.73     3.73     3.79
-ff, 1.98 V, low R and C      105 C          8     +3.05 %    +2.60 %    +0.77 %    3.74     3.74     3.80
+ff, 1.98 V, low R and C      -40 C          7     +1.21 %    +0.79 %    -1.00 %    3.73     3.73     3.85
+ff, 1.98 V, low R and C      105 C          8     +3.05 %    +2.60 %    +0.77 %    3.74     3.74     3.86
 ===========================  =============  ====  =========  =========  =========  =======  =======  =======
 
 f0 stays within 3 % of 2.000 MHz and Q within 3.4 to 4.6 in every case but
 one: at ff, 1.98 V, low R and C, the code of a calibration at 105 C (8) puts
 f0 3.05 % high at -40 C. There one code step moves f0 by 1.85 %, and with the
 code held f0 rises by 2.3 % from 105 to -40 C, so the case misses when the
-calibration at 105 C ends above 2.000 MHz, as it does here (0.69 % in the
+calibration at 105 C ends above 2.000 MHz, as it does here (0.68 % in the
 ring-down of the calibration run). The case stands in the pending list of
 the project (section 11).
 
@@ -383,12 +379,13 @@ of the project with their reasons.
 - Under mismatch, five of the 40 samples at slow, hot_lowv and cold_rclow
   calibrate 3.04 to 4.61 % off, and two of them reach a Q of 4.83 and 5.04
   (section 7). The samples at tt meet the specification's rows.
-- At fs, 1.62 V, 105 C, high R and C, Q after calibration reads 4.65
-  against 4.6.
+- At fs, 105 C with low R and C, the DAC's Q-range switch starves I_B1, and
+  Q after calibration reads 11.46 at 1.62 V and 25.97 at 1.98 V, where the
+  calibration does not lock.
 - The X2 loop keeps 43.3 to 44.8 deg at four crossings at 105 C with high R
   and C, against 45 deg. At sf, 1.62 V, -40 C the vag buffer's margin could
   not be read, and start-up takes 4.68 and 5.47 us against 3 us.
-- f0 at code 63 lies 1.5 % and 0.8 % above 2.000 MHz at ff and fs, 1.62 V,
+- f0 at code 63 lies 1.5 % and 0.7 % above 2.000 MHz at ff and fs, 1.62 V,
   105 C, high R and C, against the project's 3 %.
 - Some resistor groups of the core are not yet interleaved, and a few bias
   devices stand apart from the mirrors that they feed.

@@ -455,9 +455,8 @@ CI.
    under a PMOS follower of the fold node (XMOFS, with XMOFB) holds the fold
    diode's drain at the drains of the output copies, whose cascodes share
    its gate. The Q-range switches of the DAC are NMOS lvt. The drift group
-   on commit db68199 (extracted core; the ff cases on commit 5c17e68 after
-   note 1.50) holds f0 within 2.31 % of 2.000 MHz and Q within 3.60 to 3.97
-   in seven of its eight cases. The eighth, at ff,
+   on commit db68199 (extracted core) holds f0 within 2.31 % of 2.000 MHz and
+   Q within 3.60 to 3.97 in seven of its eight cases. The eighth, at ff,
    1.98 V with low R and C, misses by 0.05 % (point 3.10).
 
 1.44 Q over R and C after the drift fix
@@ -548,32 +547,22 @@ CI.
    n-diffusion resistor was drawn at the generator's default width of
    0.42 um until the script passed its width.
 
-1.50 Q-range switches of the DAC at 105 C
-   make crossings on commit db68199, the first run of the sf and fs
-   crossings, read a calibrated Q of 11.46 and 25.97 at fs, 105 C with low
-   R and C (1.62 and 1.98 V), with f0 28.55 % off and no lock at 1.98 V.
-   The gate of the selected I_B1 leg reached pd through two NMOS lvt in
-   series whose bodies sat at vss while pd stood at 1.1 to 1.6 V, so at
-   105 C they conducted weakly and the idle pull-ups beside them held that
-   gate up to 0.47 V above pd (operating points of the top at codes 0, 21
-   and 63 at every crossing and sign-off corner, run by hand on the decks
-   of those runs). I_B1 fell 5.4 times at fs, 1.98 V, 105 C, low R and C,
-   and OTA1's damping with it. At ff, 105 C the gap was 26 mV at code 0
-   and 1.7 mV at code 21; everywhere else it stayed under 0.3 mV. These
-   NMOS switches had replaced PMOS lvt ones that leaked at ff, 105 C (note
-   1.43).
-
-   The switches are now pfet_01v8, 1/0.5 um, with their bodies at vdd and
-   the complements at their gates: pd gives them 1.2 to 1.5 V of Vsg when
-   on, and when off they stand at Vsg = 0 beside the idle pull-up, where the
-   normal threshold keeps the leakage low. The gate now sits within 0.4 mV
-   of pd at fs, ff and sf, 1.98 V, 105 C, low R and C. make crossings on
-   commit 5c17e68 at the eight ff and fs crossings at 105 C, where the gap
-   had been more than 0.3 mV, then calibrated fs, 105 C, low R and C to Q
-   4.03 and 3.91 with f0 within 1.33 %, and start-up at ff, 1.98 V, 105 C,
-   high R and C fell from 3.29 to 1.68 us. The fast corner now calibrates
-   to Q 3.84 (was 3.89) and starts up in 1.56 us (was 2.82 us), with the
-   other rows as before (signoff sim of each testbench at fast).
+1.50 Q-range switches of the DAC, first attempt
+   The Q-range switch that starves I_B1 at fs, 105 C (point 3.7) was made
+   of two normal-VT PMOS, 1/0.5 um, bodies at vdd, driven by the
+   complements (commit 5c17e68). At fs, ff and sf, 1.98 V, 105 C, low R and
+   C, code 21 the gate of the I_B1 leg then sat within 0.4 mV of pd, and
+   make crossings at the eight ff and fs crossings at 105 C calibrated fs,
+   105 C, low R and C to Q 4.03 and 3.91. But pd falls to 0.76 V at slow
+   and cold_rclow, below the threshold of a normal-VT PMOS at ss, -40 C,
+   and the gate then sat 39 mV above pd at cold_rclow, code 21 (operating
+   point by hand). .ci/run on a clean clone of commit aad345d read a ring
+   that does not decay at cold_rclow and THD of 25.9 and 4.7 % at
+   cold_rclow and slow, so the attempt was taken back and the NMOS lvt
+   switches stand. Operating points at codes 0, 21 and 63 show the old
+   switch's gap above 0.3 mV only at the ff and fs crossings at 105 C; a
+   switch that passes both ends of pd's 0.76 to 1.56 V, such as an NMOS lvt
+   and a PMOS lvt in parallel, is the next attempt.
 
 2 Testbenches
 -------------
@@ -809,19 +798,28 @@ design pass.
    the latch were redrawn last, and netgen matches each of their netlists
    uniquely against the labels-only one it replaced.
 
-3.7 Misses at the crossings
-   make crossings (doc/crossings.rst, extracted core; commit db68199, and
-   5c17e68 at the eight ff and fs crossings at 105 C after note 1.50) ran
+3.7 The crossings of commit db68199
+   make crossings on commit db68199 (doc/crossings.rst, extracted core) ran
    every testbench at the 32 crossings of process (ss, ff, sf, fs), supply,
-   temperature and passives, and 7 crossings missed a limit. The X2 loop
-   keeps 43.3 to 44.8 deg at ff and sf, 105 C, high R and C. At sf, 1.62 V,
-   -40 C the vag buffer's loop gain has no unity crossing, so the stability
-   testbench reads no margin, and start-up there settles in 4.68 and
-   5.47 us. At fs, 1.62 V, 105 C, high R and C Q after calibration reads
-   4.65, and f0 at code 63 lies 0.8 % above 2.000 MHz there and 1.5 % at
-   ff. The 16 ss and ff crossings of commit 06b5dd6 had missed only the X2
-   margin (44.6 deg). Each miss stands in signoff/pending, and none is
-   mended yet.
+   temperature and passives, and 9 crossings missed a limit. The worst are
+   at fs, 105 C with low R and C, where the calibrated Q reads 11.46 at
+   1.62 V and 25.97 at 1.98 V (f0 28.55 % off, not locked). An operating
+   point of the top at code 21 at fs, 1.98 V, 105 C, low R and C (the
+   stability deck with its loops closed, by hand) traced it to the Q-range
+   switch of the DAC: the gate of the selected I_B1 leg reaches pd through
+   two NMOS lvt in series whose bodies sit at vss while pd is at 1.43 V, so
+   they conduct weakly, and that gate sits 0.24 V above pd, against 1 mV at
+   ff. I_B1 falls to 2.2 uA against 12 uA at ff, and OTA1's damping is lost. These
+   NMOS switches replaced PMOS ones that leaked at ff, 105 C (note 1.43),
+   and the sf and fs crossings were first run after that change.
+
+   The X2 loop keeps 43.3 to 44.8 deg at ff and sf, 105 C, high R and C, at
+   sf, 1.62 V, -40 C the vag buffer's loop gain has no unity crossing, so
+   the stability testbench reads no margin, and start-up there settles in
+   4.68 and 5.47 us. f0 at code 63 lies 1.5 % and 0.7 % above 2.000 MHz at
+   ff and fs, 1.62 V, 105 C, high R and C. The 16 ss and ff crossings of
+   commit 06b5dd6 had missed only the X2 margin (44.6 deg). Each miss
+   stands in signoff/pending, and none is mended yet.
 
 3.8 Notch depth under mismatch
    The stretch row notch_depth asks for 40 dB at the band-reject null under
@@ -854,9 +852,9 @@ design pass.
 
 3.10 Drift residue at ff with low R and C
    With the code held, f0 at ff, 1.98 V with low R and C rises by about
-   2.3 % from 105 to -40 C (drift group of make long-runs, extracted core,
-   the same on commits db68199 and 5c17e68), where one code step is 1.85 %.
-   The calibration at 105 C ended 0.69 % above 2.000 MHz at code 8, and that
-   code put f0 3.05 % high at -40 C, against 3 %. The other cases keep at most 2.31 %.
+   2.3 % from 105 to -40 C (drift group of make long-runs on commit
+   db68199, extracted core), where one code step is 1.85 %. The calibration
+   at 105 C ended 0.68 % above 2.000 MHz at code 8, and that code put f0
+   3.05 % high at -40 C, against 3 %. The other cases keep at most 2.31 %.
    A smaller slope at ff, or a calibration that ends below 2.000 MHz where
    f0 will rise, would close it; neither is built.

@@ -105,16 +105,17 @@ testbench, row or run that covers it.
        fix, and the crossing table (make crossings) records the crossings.
        On commit db68199 (make crossings, extracted core) that crossing
        calibrates to code 9 with Q 3.95 and THD 0.67 %, and THD is at most
-       0.96 % at the 32 crossings (the eight ff and fs crossings at 105 C on
-       commit 5c17e68).
+       0.96 % at 30 of the 32 crossings; at fs, 105 C with low R and C the
+       DAC's Q-range switch starves I_B1 and THD reads 5.97 and 12.41 %
+       (signoff/pending).
    * - 9
      - Calibration at -40 C and use at 105 C. R3's coefficient moves f0 by
        -3.7 % with the code held.
      - serious, no row
      - Point D5: OTA2's pair in weak inversion on a PTAT current scaled by
        n-diffusion over poly, and mirror drains held equal.
-     - Drift rows of make long-runs (section 3): on commit db68199 (ff on
-       5c17e68) seven of eight cases hold f0 within 2.31 % and Q within 3.60 to 3.97; ff,
+     - Drift rows of make long-runs (section 3): on commit db68199 seven of
+       eight cases hold f0 within 2.31 % and Q within 3.60 to 3.97; ff,
        1.98 V, low R and C from 105 C reads 3.05 % at -40 C
        (signoff/pending).
    * - 10
@@ -147,10 +148,10 @@ testbench, row or run that covers it.
        rose above about 36, and calibration ended at code 55 with f0 31.4 %
        (ff) and 28.1 % (ss) low. At ff, 1.98 V, -40 C with low R and C it
        ended at code 4. Findings 14 and 16 cover the fix. On commit db68199
-       (make crossings, extracted core; 5c17e68 at the eight ff and fs
-       crossings at 105 C) the codes span 7 to 55 over the 32 crossings, f0
-       after calibration is within 2.13 % and f0 rises at every code step
-       checked.
+       (make crossings, extracted core) the codes span 7 to 55 over the 32
+       crossings, f0 after calibration is within 2.13 % at all but fs,
+       1.98 V, 105 C with low R and C (28.55 %, not locked, signoff/pending)
+       and f0 rises at every code step checked.
    * - 13
      - Typical corner. The loop's excess delay tau_e adds a negative
        conductance at node a. Retuning I_B1 restores Q, but the band-reject
@@ -196,7 +197,7 @@ testbench, row or run that covers it.
        unit of 0.81 uA at tt. The margins are at least 5.8 % (hot_lowv,
        code 63) at the five corners on the extracted core (signoff run,
        commit db68199). At the 32 crossings two fall below 3 %: 1.5 % and
-       0.8 % at ff and fs, 1.62 V, 105 C, high R and C (make crossings,
+       0.7 % at ff and fs, 1.62 V, 105 C, high R and C (make crossings,
        signoff/pending).
      - tuning rows at five corners.
    * - 17

@@ -45,11 +45,7 @@ calibration.
 
 Every figure below comes from one whole `signoff run signoff/biquad.toml`, the
 command that CI runs, on a clean clone of commit db68199, with KLU as
-ngspice's solver, except the fast column. Commit 5c17e68 then changed the
-DAC's Q-range switches (design notes, note 1.50), which moved I_B1 at ff,
-105 C; the fast column comes from `signoff sim` of each testbench at fast on
-that commit. At the other four corners the change moves the gate of the I_B1
-leg by less than 0.3 mV, and CI runs every row again. The transistor rows simulate the extracted core
+ngspice's solver. The transistor rows simulate the extracted core
 (layout/biquad_core.tcl, capacitance only) with the other leaf cells from
 xschem, the top in SPICE and the controller in Icarus through d_cosim. The
 model rows come from the Verilog-A model (veriloga/biquad.va), whose
@@ -68,23 +64,23 @@ table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.85 % | 0.32 % | 0.69 % | 0.81 % | 0.81 % | calibrate |
+| f0_cal, f0 error after calibration | at most 3 % | 0.85 % | 0.32 % | 0.68 % | 0.81 % | 0.81 % | calibrate |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
-| q_cal | 3.4 to 4.6 | 3.65 | 3.68 | 3.84 | 3.98 | 3.95 | calibrate |
+| q_cal | 3.4 to 4.6 | 3.65 | 3.68 | 3.89 | 3.98 | 3.95 | calibrate |
 | lp_offset, sigma of 30 samples | at most 0.5 uA | 0.467 uA | | | | | offset |
 | f0_mismatch, worst of 10 samples | at most 4 % | 2.37 % | | | | | calibrate |
 | q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.48 to 3.82 | | | | 3.56 to 4.47 | calibrate |
-| thd_bp | at most 2 % | 0.15 % | 0.18 % | 0.23 % | 0.13 % | 0.67 % | thd |
+| thd_bp | at most 2 % | 0.15 % | 0.18 % | 0.24 % | 0.13 % | 0.67 % | thd |
 | power | at most 0.7 mW | 0.686 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
 | function_notch, code 21 | at least 20 dB | 33.9 dB | | | | | notch |
 | stability, worst phase margin | at least 45 deg | 49.6 deg | 51.9 deg | 48.1 deg | 45.7 deg | 56.3 deg | stability |
-| startup | at most 3 us | 2.55 us | 2.77 us | 1.56 us | 2.32 us | 2.60 us | startup |
-| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 33.2 % | 46.2 % | 17.2 % | 46.1 % | 19.7 % | tuning |
+| startup | at most 3 us | 2.55 us | 2.77 us | 2.82 us | 2.32 us | 2.60 us | startup |
+| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 33.2 % | 46.2 % | 17.3 % | 46.1 % | 19.7 % | tuning |
 | tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 31.7 % | 6.9 % | 61.8 % | 5.8 % | 57.4 % | tuning |
 | tuning_monotonic (project) | 1 | 1 | 1 | 1 | 1 | 1 | tuning |
 | model_f0, model f0 against the extracted top | at most 3 % | 0.57 % | 0.92 % | 0.52 % | 0.46 % | 0.63 % | model |
-| model_q (project), model Q at its own code | 3.4 to 4.6 | 3.62 | 3.68 | 3.74 | 4.04 | 3.71 | model |
+| model_q (project), model Q at its own code | 3.4 to 4.6 | 3.62 | 3.68 | 3.82 | 4.04 | 3.71 | model |
 | notch_depth (stretch), model, 10 samples | at least 40 dB | 27.2 to 31.6 dB | | | | | model_notch |
 | logic_bench, failed checks | 0 | 0 | | | | | sar_bench |
 | logic_reset, unknown outputs | 0 | 0 | | | | | sar_reset (Icarus) |
@@ -108,12 +104,12 @@ high and with low R and C; ff at 1.98 V with low R and C). The eighth, ff
 calibrated at 105 C and read at -40 C, puts f0 3.05 % high against 3 %
 (doc/long_runs.rst, section 3). That case, five of the mismatch samples at
 slow, hot_lowv and cold_rclow (section 6 there) and the latch's kick miss the
-project's checks and stand in signoff/pending. So do 7 of the 32 crossings
-of make crossings (doc/crossings.rst): the X2 loop keeps 43.3 to 44.8 deg at
-four crossings at 105 C, the vag buffer has no readable margin and start-up
-takes up to 5.47 us at sf, 1.62 V, -40 C, and at fs, 1.62 V, 105 C, high R
-and C Q after calibration reads 4.65 and the tuning margin at code 63 falls
-to 0.8 %.
+project's checks and stand in signoff/pending. So do 9 of the 32 crossings
+of make crossings (doc/crossings.rst): at fs, 105 C with low R and C the
+DAC's Q-range switch starves I_B1 and Q after calibration reads 11.46 and
+25.97, the X2 loop keeps 43.3 to 44.8 deg at four crossings, the vag buffer
+has no readable margin and start-up takes up to 5.47 us at sf, 1.62 V,
+-40 C, and the tuning margin at code 63 falls to 0.7 %.
 
 The datasheet (doc/datasheet.rst) gives these figures with the plots. The
 crossings of the range are recorded in doc/crossings.rst, and the long runs
