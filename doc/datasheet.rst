@@ -379,6 +379,12 @@ of the project with their reasons.
 - Under mismatch, five of the 40 samples at slow, hot_lowv and cold_rclow
   calibrate 3.04 to 4.61 % off, and two of them reach a Q of 4.83 and 5.04
   (section 7). The samples at tt meet the specification's rows.
+- Under mismatch the filter can hold a lasting oscillation: with the draws
+  of a netlist whose DAC had eight more devices (commit f4ba575, the same
+  filter), one of ten samples at cold_rclow rang at 17.6 uA peak to peak
+  from the release of the hold to the end of the calibrate testbench and
+  ended at code 62, while that draw is stable for small signals (Q 4.75 to
+  5.72 at codes 9 to 45).
 - At fs, 105 C with low R and C, the DAC's Q-range switch starves I_B1, and
   Q after calibration reads 11.46 at 1.62 V and 25.97 at 1.98 V, where the
   calibration does not lock.

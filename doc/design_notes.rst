@@ -564,6 +564,21 @@ CI.
    switch that passes both ends of pd's 0.76 to 1.56 V, such as an NMOS lvt
    and a PMOS lvt in parallel, is the next attempt.
 
+1.51 Q-range switches of the DAC, second attempt
+   Each NMOS lvt pass of the Q-range switch got a pfet_01v8, 1/0.5 um, body
+   at vdd and gate on the complement, in parallel, as a transmission gate
+   (commit f4ba575). make crossings on that commit (extracted core; the
+   calibrate testbench at all 32 crossings, the other testbenches stopped
+   unrun) calibrated fs, 105 C, low R and C to Q 4.03 at 1.62 V and 3.91 at
+   1.98 V (f0 1.33 and 0.91 % off), and every ss, ff and sf crossing met
+   f0_cal and q_cal; fs, 1.62 V, 105 C, high R and C still read Q 4.67.
+   signoff run of signoff/biquad.toml on a clean clone of f4ba575 met every
+   row at the five corners except q_mismatch: the eight added devices shift
+   the order of the mismatch draws (note 2.12), and sample 1 at cold_rclow
+   ended at code 62 with a ring of 17.6 uA peak to peak that lasts from 2 us
+   to the end of the run. The attempt was taken back (commit 9f25520), and
+   the switch waits until that oscillation is mended (point 3.11).
+
 2 Testbenches
 -------------
 
@@ -858,3 +873,38 @@ design pass.
    3.05 % high at -40 C, against 3 %. The other cases keep at most 2.31 %.
    A smaller slope at ff, or a calibration that ends below 2.000 MHz where
    f0 will rise, would close it; neither is built.
+
+   Operating points of the top at code 8 (extracted core, run by hand on
+   the decks of signoff sim drift on commit f4ba575) split the slope. From
+   105 to -40 C, gm of an OTA2 pair unit falls to 0.953 of its value at ff,
+   1.98 V, low R and C and to 0.935 at tt, 1.80 V, while R3 falls to 0.929
+   at both, so gm2/R3 rises by 2.6 % at ff against 0.6 % at tt (f0 by 1.3
+   and 0.3 %). gm/ID of the pair moves alike at both (1.636 and 1.634
+   times); the current makes the difference. The OTA2 tail current falls to
+   0.581 at ff against 0.571 at tt: the 10 MOhm across iref adds a nearly
+   fixed share that is larger at 1.98 V (the bias input falls to 0.637
+   against 0.633), and the DAC's gain from ib_dac to the tail rises by 1.2
+   % from 105 to -40 C at ff against 0.5 % at tt. The source followers that
+   copy the n-diffusion drop onto the poly resistor in biquad_bias leave
+   the poly drop 3.2 and 2.7 % high at -40 C and 1.1 and 0.5 % high at 105
+   C (tt and ff), which flattens the slope alike at both corners. The rest
+   of f0's rise, about 1 % at both, does not come from gm2/R3. No change
+   has been tried yet.
+
+3.11 Lasting oscillation under mismatch at cold_rclow
+   With the mismatch draws of commit f4ba575 (note 1.51), sample 1 of the
+   calibrate testbench at cold_rclow (signoff run, extracted core) rings
+   from the release of the hold at 2 us, with the code at 32, to the end of
+   the run, at 17.6 uA peak to peak, and the calibration ends at code 62.
+   The same draw through the drift testbench (extracted core, signoff sim
+   long_runs/biquad_long.toml drift --corner cold_rclow --samples 2 by
+   hand) reads Q 4.75, 4.90, 5.23 and 5.72 at codes 9, 20, 32 and 45,
+   against 3.94, 4.02 and 4.20 without mismatch at codes 9, 20 and 32, so
+   the filter is stable for small signals at each of those codes, and the
+   ring is a large-signal state that a large enough start sustains. A
+   transient of that draw's calibrate deck to 8 us (by hand) shows, over 5
+   to 8 us, x1 swinging 68 mV peak to peak about a level 20 mV above vag
+   while node c, which x1 follows, swings 37 mV, the common source of
+   DVCCTA1's Y pair moving by 59 mV, and node a, OTA1's input, by 11 mV,
+   which points to DVCCTA1's follower, not OTA1, leaving its linear range.
+   No mend is built.

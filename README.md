@@ -104,7 +104,10 @@ high and with low R and C; ff at 1.98 V with low R and C). The eighth, ff
 calibrated at 105 C and read at -40 C, puts f0 3.05 % high against 3 %
 (doc/long_runs.rst, section 3). That case, five of the mismatch samples at
 slow, hot_lowv and cold_rclow (section 6 there) and the latch's kick miss the
-project's checks and stand in signoff/pending. So do 9 of the 32 crossings
+project's checks and stand in signoff/pending, and so does a lasting
+oscillation of the filter that one mismatch draw at cold_rclow held from the
+release of the hold, drawn on a netlist whose DAC had eight more devices
+("Design notes", point 3.11). So do 9 of the 32 crossings
 of make crossings (doc/crossings.rst): at fs, 105 C with low R and C the
 DAC's Q-range switch starves I_B1 and Q after calibration reads 11.46 and
 25.97, the X2 loop keeps 43.3 to 44.8 deg at four crossings, the vag buffer
