@@ -884,12 +884,21 @@ design pass.
    0.581 at ff against 0.571 at tt: the 10 MOhm across iref adds a nearly
    fixed share that is larger at 1.98 V (the bias input falls to 0.637
    against 0.633), and the DAC's gain from ib_dac to the tail rises by 1.2
-   % from 105 to -40 C at ff against 0.5 % at tt. The source followers that
-   copy the n-diffusion drop onto the poly resistor in biquad_bias leave
-   the poly drop 3.2 and 2.7 % high at -40 C and 1.1 and 0.5 % high at 105
-   C (tt and ff), which flattens the slope alike at both corners. The rest
-   of f0's rise, about 1 % at both, does not come from gm2/R3. No change
-   has been tried yet.
+   % from 105 to -40 C at ff against 0.5 % at tt. Of that, the NMOS unit
+   sinks give 0.83 % against 0.28 %: their gain stands 1.1 % above the 27
+   to 8 of their units at ff, 105 C and 2.0 % above it at ff, -40 C (0.7
+   and 1.0 % at tt), while their drains sit near pd, 0.6 to 0.8 V above the
+   drain of their diode, which suggests that the drain voltage that the
+   diode does not copy weighs more where the thermal voltage is smaller and
+   the devices sit deeper in weak inversion; but units and diode at twice
+   the length (16/2 um, in the same operating points by hand) moved that
+   rise only from 0.83 to 0.76 % at ff, so the cause is not yet found. The
+   PMOS stage and the core's tail mirror add 0.17 % each at ff (0.03 and
+   0.21 % at tt). The source followers that copy the n-diffusion drop onto
+   the poly resistor in biquad_bias leave the poly drop 3.2 and 2.7 % high
+   at -40 C and 1.1 and 0.5 % high at 105 C (tt and ff), which flattens the
+   slope alike at both corners. The rest of f0's rise, about 1 % at both,
+   does not come from gm2/R3. No change has been tried yet.
 
 3.11 Lasting oscillation under mismatch at cold_rclow
    With the mismatch draws of commit f4ba575 (note 1.51), sample 1 of the
@@ -900,11 +909,17 @@ design pass.
    long_runs/biquad_long.toml drift --corner cold_rclow --samples 2 by
    hand) reads Q 4.75, 4.90, 5.23 and 5.72 at codes 9, 20, 32 and 45,
    against 3.94, 4.02 and 4.20 without mismatch at codes 9, 20 and 32, so
-   the filter is stable for small signals at each of those codes, and the
-   ring is a large-signal state that a large enough start sustains. A
+   the filter is stable for small signals at each of those codes. A
    transient of that draw's calibrate deck to 8 us (by hand) shows, over 5
    to 8 us, x1 swinging 68 mV peak to peak about a level 20 mV above vag
-   while node c, which x1 follows, swings 37 mV, the common source of
+   while node c, DVCCTA1's Y1 input, swings 37 mV, the common source of
    DVCCTA1's Y pair moving by 59 mV, and node a, OTA1's input, by 11 mV,
    which points to DVCCTA1's follower, not OTA1, leaving its linear range.
-   No mend is built.
+   Its operating point at code 32 (by hand) puts c and x1 21 mV above vag
+   and a 7 mV below. Started from that settled operating point instead, the
+   same draw at code 32 (drift deck turned into a transient by hand) rings
+   down from a 0.5 V burst at its input within 4 us, and with cal high,
+   done low and clk_ref running it carries 0.41 uA peak to peak, against
+   0.37 uA without mismatch. In these runs, then, the ring lasts only when
+   it begins at the start, with the release of the hold at 2 us, before
+   bias and filter have settled at cold_rclow. No mend is built.
