@@ -920,6 +920,19 @@ design pass.
    same draw at code 32 (drift deck turned into a transient by hand) rings
    down from a 0.5 V burst at its input within 4 us, and with cal high,
    done low and clk_ref running it carries 0.41 uA peak to peak, against
-   0.37 uA without mismatch. In these runs, then, the ring lasts only when
-   it begins at the start, with the release of the hold at 2 us, before
-   bias and filter have settled at cold_rclow. No mend is built.
+   0.37 uA without mismatch. With the controller replaced by static pins
+   (code 32, cal high from the start of the run, the calibrate deck by
+   hand), the same draw rings at 10 to 11 uA peak to peak from 2 to 7 us
+   after the start and falls to 0.41 uA only by 10 us, past the first
+   decision of the calibration (about 9 to 10 us), so the start-up of that
+   draw at cold_rclow can turn the first decisions. At code 62, where f0
+   lies near 3.3 MHz, a 0.8 V burst at 3.3 MHz leaves the filter in a
+   lasting ring of 16 uA peak to peak with and without mismatch (the drift
+   deck turned into a transient, by hand, on the netlist of f4ba575 at
+   cold_rclow and of the present circuit, that of commit db68199, at the
+   other corners), while a 0.1 V burst dies out; the same 0.8 V burst dies
+   out within 5 us at the codes that the five corners calibrate to (tt 24,
+   slow 48, fast 8, cold_rclow 9) and at code 32 at cold_rclow. The runs
+   point to a chain: a start that has not settled by the first decisions,
+   wrong decisions that raise the code, and a lasting ring at the top codes
+   at cold_rclow. No mend is built.
