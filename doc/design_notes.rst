@@ -895,14 +895,21 @@ design pass.
    rise only from 0.83 to 0.76 % at ff. The same operating points on the
    present circuit (drift decks of commit 6d043f9, NMOS switches) agree
    with those of f4ba575 within 0.01 %, and there the off pass devices of
-   the Q-range legs carry under 10 pA, so neither the drain voltage's
-   weight nor leakage into pd is shown as the cause, which is not yet
-   found. The PMOS stage and the core's tail mirror add 0.17 % each at ff
-   (0.03 and 0.21 % at tt). The source followers that copy the n-diffusion
-   drop onto the poly resistor in biquad_bias leave the poly drop 3.2 and
-   2.7 % high at -40 C and 1.1 and 0.5 % high at 105 C (tt and ff), which
-   flattens the slope alike at both corners. The rest of f0's rise, about 1
-   % at both, does not come from gm2/R3. No change has been tried yet.
+   the Q-range legs carry under 10 pA, so leakage into pd is not the cause.
+   A single unit, nfet_01v8 at 8/1 um with the kit's models at those
+   corners (by hand), carries about 1.5 % more at 1.35 V of drain voltage
+   than at 0.68 V near the units' current at ff, 105 C and about 2.7 % more
+   at ff, -40 C, and nearly as much at 16/2 um, so the drain voltage that
+   the diode does not copy remains the likely cause; pd, and with it the
+   units' drains, sits higher at 1.98 V, which fits the larger share at ff.
+   Holding the units' drains at the diode's drain voltage would remove it;
+   that is not built. The PMOS stage and the core's tail mirror add 0.17 %
+   each at ff (0.03 and 0.21 % at tt). The source followers that copy the
+   n-diffusion drop onto the poly resistor in biquad_bias leave the poly
+   drop 3.2 and 2.7 % high at -40 C and 1.1 and 0.5 % high at 105 C (tt and
+   ff), which flattens the slope alike at both corners. The rest of f0's
+   rise, about 1 % at both, does not come from gm2/R3. No change has been
+   tried yet.
 
 3.11 Lasting oscillation under mismatch at cold_rclow
    With the mismatch draws of commit f4ba575 (note 1.51), sample 1 of the
