@@ -383,11 +383,16 @@ of the project with their reasons.
   of a netlist whose DAC had eight more devices (commit f4ba575, the same
   filter), one of ten samples at cold_rclow rang at 17.6 uA peak to peak
   from the release of the hold to the end of the calibrate testbench and
-  ended at code 62, while that draw is stable for small signals (Q 4.75 to
-  5.72 at codes 9 to 45). At cold_rclow with the code held at 62, a 0.8 V
-  burst at the input leaves a lasting ring of 16 uA peak to peak without
-  mismatch as well; at the codes that the five corners calibrate to, the
-  same burst dies out within 5 us.
+  ended at code 62 (signoff run of signoff/biquad.toml on a clean clone of
+  f4ba575, extracted core), while that draw is stable for small signals (Q
+  4.75 to 5.72 at codes 9 to 45; drift testbench by signoff sim on
+  f4ba575, extracted core). At cold_rclow with the code held at 62, a
+  0.8 V burst at the input leaves a lasting ring of 16 uA peak to peak
+  without mismatch as well; at the codes that the five corners calibrate
+  to, the same burst dies out within 5 us (drift decks of signoff sim
+  turned into transients by hand, extracted core, on f4ba575 at
+  cold_rclow and on the present circuit elsewhere; "Design notes", point
+  3.11).
 - At fs, 105 C with low R and C, the DAC's Q-range switch starves I_B1, and
   Q after calibration reads 11.46 at 1.62 V and 25.97 at 1.98 V, where the
   calibration does not lock.

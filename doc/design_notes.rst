@@ -572,12 +572,13 @@ CI.
    unrun) calibrated fs, 105 C, low R and C to Q 4.03 at 1.62 V and 3.91 at
    1.98 V (f0 1.33 and 0.91 % off), and every ss, ff and sf crossing met
    f0_cal and q_cal; fs, 1.62 V, 105 C, high R and C still read Q 4.67.
-   signoff run of signoff/biquad.toml on a clean clone of f4ba575 met every
-   row at the five corners except q_mismatch: the eight added devices shift
-   the order of the mismatch draws (note 2.12), and sample 1 at cold_rclow
-   ended at code 62 with a ring of 17.6 uA peak to peak that lasts from 2 us
-   to the end of the run. The attempt was taken back (commit 9f25520), and
-   the switch waits until that oscillation is mended (point 3.11).
+   signoff run of signoff/biquad.toml on a clean clone of f4ba575
+   (extracted core) met every row at the five corners except q_mismatch:
+   the eight added devices shift the order of the mismatch draws (note
+   2.12), and sample 1 at cold_rclow ended at code 62 with a ring of 17.6
+   uA peak to peak that lasts from 2 us to the end of the run. The attempt
+   was taken back (commit 9f25520), and the switch waits until that
+   oscillation is mended (point 3.11).
 
 2 Testbenches
 -------------

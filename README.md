@@ -107,7 +107,8 @@ slow, hot_lowv and cold_rclow (section 6 there) and the latch's kick miss the
 project's checks and stand in signoff/pending, and so does a lasting
 oscillation of the filter that one mismatch draw at cold_rclow held from the
 release of the hold, drawn on a netlist whose DAC had eight more devices
-("Design notes", point 3.11). So do 9 of the 32 crossings
+(signoff run of signoff/biquad.toml on commit f4ba575, extracted core;
+"Design notes", point 3.11). So do 9 of the 32 crossings
 of make crossings (doc/crossings.rst): at fs, 105 C with low R and C the
 DAC's Q-range switch starves I_B1 and Q after calibration reads 11.46 and
 25.97, the X2 loop keeps 43.3 to 44.8 deg at four crossings, the vag buffer
