@@ -580,6 +580,54 @@ CI.
    was taken back (commit 9f25520), and the switch waits until that
    oscillation is mended (point 3.11).
 
+1.52 Copy error of the DAC's units, first attempt
+   Point 3.10 traced the larger held-code slope at ff to the DAC's NMOS
+   units, whose drains sat at pd, 0.5 to 0.9 V above the drain of their
+   diode at 1.80 and 1.98 V. Commit 0200955 put a native diode
+   (nfet_03v3_nvt, 10/0.8 um) above the ib_dac diode to bias a native
+   cascode (60/0.8 um) between the switched units and pd, so that the
+   units' drains sat at the diode's drain level. An NMOS lvt pair (4/1 um
+   diode, 24/1 um cascode), tried first on a working copy, lifted ib_dac to
+   1.32 V at hot_lowv, where the bias block's output mirror left
+   saturation, and f0 at code 50 fell by 5.3 % (drift testbench by signoff
+   sim, extracted core). With the native pair ib_dac sat 0.09 V above the
+   diode's gate at hot_lowv, code 63, where the cascode ran in triode (87
+   mV across it, 108 mV of saturation voltage) while the units' drains
+   stayed within 20 mV of the diode's drain. Held at code 8 at ff, 1.98 V,
+   low R and C, f0 moved from 2.0053 MHz at 105 C to 2.0430 MHz at -40 C,
+   +1.88 % against +2.27 % before, and at tt (code 24) by -0.82 % from -40
+   to 105 C.
+
+   The cascode also lowered f0 at each code by 0.2 to 0.7 %. The signoff run
+   of signoff/biquad.toml on a working copy with the schematic of 0200955
+   (extracted core) was stopped before it ended, so its other rows were not
+   read; its calibrate testbench had calibrated tt, slow, fast, hot_lowv and
+   cold_rclow to codes 24, 48, 8, 50 and 10, f0 0.46, 0.14, 0.21, 0.69 and
+   2.36 % high, and the ten samples at tt to within 1.39 %. At cold_rclow
+   code 9 reads 0.59 % high in the drift testbench, yet the calibration kept
+   code 10. make long-runs RUNS=drift on the same working copy (stopped
+   before its held runs at ff and at ss with low R and C) held f0 within 2.17
+   % in the four cases of tt and of ss with high R and C. The ff calibrations
+   ended at codes 8 (105 C, 0.21 % high) and 7 (-40 C, 0.36 % high), and code
+   8 held reads 2.15 % high at -40 C. The calibration at ss, 1.62 V, -40 C,
+   low R and C ended at code 10, 2.36 % high, and that code held reads 2.31,
+   3.17 and 2.50 % high at -40, 27 and 105 C (drift testbench by signoff sim
+   on the working copy), so the miss moved from ff to ss with low R and C.
+   The attempt was taken back (commit 50e3f7a).
+
+   The calibration keeps the highest code whose f0 lies below a detector
+   threshold. From the codes that it kept and cleared here and on commit
+   db68199, that threshold lies 2.1 to 2.6 % above 2.000 MHz at fast and
+   at cold_rclow, where one code step is 1.7 to 1.85 %, and under 0.9 % at
+   slow and 1.4 % at hot_lowv. With a controller that released the hold
+   five edges later (a working copy, not committed), the same cascode
+   calibrated fast to code 9, 1.92 % high, instead of code 8, so the
+   decision at code 9 there is made on a small margin. A held-code slope of
+   1.9 % at ff leaves room for a landing of at most 1.1 % above 2.000 MHz,
+   which the detector at the low-R-and-C corners does not give. The slope
+   and the detector threshold have to be mended together; the next attempt
+   starts from the threshold (point 3.10).
+
 2 Testbenches
 -------------
 
@@ -903,14 +951,20 @@ design pass.
    at ff, -40 C, and nearly as much at 16/2 um, so the drain voltage that
    the diode does not copy remains the likely cause; pd, and with it the
    units' drains, sits higher at 1.98 V, which fits the larger share at ff.
-   Holding the units' drains at the diode's drain voltage would remove it;
-   that is not built. The PMOS stage and the core's tail mirror add 0.17 %
+   Holding the units' drains at the diode's drain voltage removes most of
+   it (note 1.52). The PMOS stage and the core's tail mirror add 0.17 %
    each at ff (0.03 and 0.21 % at tt). The source followers that copy the
    n-diffusion drop onto the poly resistor in biquad_bias leave the poly
    drop 3.2 and 2.7 % high at -40 C and 1.1 and 0.5 % high at 105 C (tt and
    ff), which flattens the slope alike at both corners. The rest of f0's
-   rise, about 1 % at both, does not come from gm2/R3. No change has been
-   tried yet.
+   rise, about 1 % at both, does not come from gm2/R3. One attempt, a
+   native cascode on the DAC's units, lowered the slope at ff to 1.88 %
+   but moved the calibration at ss, 1.62 V, -40 C, low R and C to the
+   code above, which then missed at 27 C (note 1.52), and was taken back.
+   The calibration at the low-R-and-C corners keeps codes up to about 2.1
+   to 2.6 % above 2.000 MHz, so a held-code slope near 2 % meets 3 % only
+   where the calibration happens to end low; the detector's threshold at
+   those corners comes first in the next attempt.
 
 3.11 Lasting oscillation under mismatch at cold_rclow
    With the mismatch draws of commit f4ba575 (note 1.51), sample 1 of the
@@ -947,4 +1001,13 @@ design pass.
    slow 48, fast 8, cold_rclow 9) and at code 32 at cold_rclow. The runs
    point to a chain: a start that has not settled by the first decisions,
    wrong decisions that raise the code, and a lasting ring at the top codes
-   at cold_rclow. No mend is built.
+   at cold_rclow. On a working copy of f4ba575 whose controller kept cal
+   low for five more edges (cal at 3.49 us after en, after the 3 us in
+   which the startup row holds the bias, vag and node a settled) and waited
+   three edges instead of seven before bit 5, so that done still came
+   28.99 us after en, the same draw calibrated to code 10, f0 2.16 % high,
+   with Q 4.61 against 4.6 (calibrate testbench by signoff sim at
+   cold_rclow with 10 samples, extracted core; that run was stopped after
+   samples 1 and 2, and sample 2 read as before). A later release thus
+   keeps the start-up ring out of the decisions of that draw, but its Q
+   under mismatch still sits at the row's edge. No mend is built.
