@@ -101,8 +101,10 @@ the specified range: tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R
 and C), fast (ff, 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C,
 high R and C) and cold_rclow (ss, 1.62 V, -40 C, low R and C). The 32
 crossings of process (ss, ff, sf, fs), supply, temperature and passives
-between them were run outside CI (make crossings on commit db68199, "Crossings
-of the specified range"), and 9 of them missed a limit. At fs, 105 C with low
+between them were last run outside CI on commit db68199, before the DAC's
+cascode and the 8.5 um detector lead (make crossings, "Crossings of the
+specified range"), and 9 of them missed a limit there; they have not been run
+on the present circuit. At fs, 105 C with low
 R and C the calibrated Q reads 11.46 and 25.97, far outside its row, because
 the DAC's Q-range switch starves I_B1 there. The X2 loop keeps 43.3 to
 44.8 deg at ff and sf, 105 C, high R and C, the vag buffer's margin could not
@@ -113,22 +115,22 @@ Section 11 lists them.
 Every figure in the following table comes from transistors, with the filter
 core extracted from its layout (capacitance only), the other blocks from
 their schematics and the controller in Icarus through d_cosim, in the
-signoff run of signoff/biquad.toml on a clean clone of commit db68199. qsel is 01.
+signoff run of signoff/biquad.toml on a clean clone of commit f8c56f0. qsel is 01.
 
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 Parameter                           Limit             tt          slow        fast        hot_lowv    cold_rclow  Testbench
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
-Calibrated code                                       24          48          8           50          9           calibrate
-f0 after calibration (ring-down)                      2.017 MHz   2.006 MHz   2.014 MHz   2.016 MHz   2.016 MHz   calibrate
-f0 error after calibration          at most 3 %       0.85 %      0.32 %      0.68 %      0.81 %      0.81 %      calibrate
+Calibrated code                                       24          47          8           50          9           calibrate
+f0 after calibration (ring-down)                      2.009 MHz   1.989 MHz   2.004 MHz   2.014 MHz   2.013 MHz   calibrate
+f0 error after calibration          at most 3 %       0.46 %      0.56 %      0.21 %      0.69 %      0.64 %      calibrate
 Calibration time after enable       at most 30 us     28.99 us    28.99 us    28.99 us    28.99 us    28.99 us    calibrate
-Band-pass Q after calibration       3.4 to 4.6        3.65        3.68        3.89        3.98        3.95        calibrate
-Band-pass THD, 100 mVpp at f0       at most 2 %       0.15 %      0.18 %      0.24 %      0.13 %      0.67 %      thd
-Supply power, calibrated            at most 0.7 mW    0.686 mW    0.567 mW    0.796 mW    0.999 mW    0.353 mW    calibrate
+Band-pass Q after calibration       3.4 to 4.6        3.64        3.66        3.89        3.97        3.95        calibrate
+Band-pass THD, 100 mVpp at f0       at most 2 %       0.15 %      0.18 %      0.24 %      0.12 %      0.67 %      thd
+Supply power, calibrated            at most 0.7 mW    0.683 mW    0.560 mW    0.792 mW    0.997 mW    0.353 mW    calibrate
 Worst phase margin                  at least 45 deg   49.6 deg    51.9 deg    48.1 deg    45.7 deg    56.3 deg    stability
-Start-up settling after enable      at most 3 us      2.55 us     2.77 us     2.82 us     2.32 us     2.60 us     startup
-f0 at code 0 (band-reject null)     below 1.94 MHz    1.335 MHz   1.076 MHz   1.654 MHz   1.078 MHz   1.605 MHz   tuning
-f0 at code 63 (band-reject null)    above 2.06 MHz    2.634 MHz   2.138 MHz   3.236 MHz   2.116 MHz   3.148 MHz   tuning
+Start-up settling after enable      at most 3 us      2.59 us     2.81 us     2.89 us     2.35 us     2.64 us     startup
+f0 at code 0 (band-reject null)     below 1.94 MHz    1.331 MHz   1.074 MHz   1.646 MHz   1.077 MHz   1.603 MHz   tuning
+f0 at code 63 (band-reject null)    above 2.06 MHz    2.624 MHz   2.136 MHz   3.221 MHz   2.114 MHz   3.144 MHz   tuning
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 
 The supply power is specified at tt only, and the other corners are given
@@ -141,14 +143,14 @@ The following figures are specified at tt, in the same run.
 ==============================================  ================  ============  ====================================
 Parameter                                       Limit             tt            Testbench
 ==============================================  ================  ============  ====================================
-Low-pass offset current, sigma of 30 samples    at most 0.5 uA    0.467 uA      offset, at code 21
-Worst f0 error after calibration, 10 samples    at most 4 %       2.37 %        calibrate, latch offset included
-Band-pass Q after calibration, 10 samples       3.4 to 4.6        3.48 to 3.82  calibrate
-Band-reject depth at its null, code 21          at least 20 dB    33.9 dB       notch (null at 1.895 MHz)
+Low-pass offset current, sigma of 30 samples    at most 0.5 uA    0.450 uA      offset, at code 21
+Worst f0 error after calibration, 10 samples    at most 4 %       1.18 %        calibrate, latch offset included
+Band-pass Q after calibration, 10 samples       3.4 to 4.6        3.45 to 3.73  calibrate
+Band-reject depth at its null, code 21          at least 20 dB    31.1 dB       notch (null at 1.895 MHz)
 ==============================================  ================  ============  ====================================
 
 At cold_rclow the same 10 samples of the calibrate testbench give Q from
-3.56 to 4.47 and f0 within 3.34 %.
+3.61 to 4.27 and f0 within 2.16 %.
 
 The model of the filter (veriloga/biquad.va) takes its parameters from block
 runs of both DVCCTAs, the DAC and the bias at each corner, and from the
@@ -161,19 +163,19 @@ an input step, the top's from the -3 dB width of its band-pass response.
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
 Parameter                           Limit             tt          slow        fast        hot_lowv    cold_rclow
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
-Code (model f0 nearest 2.000 MHz)                     26          53          10          53          12
-f0, model                                             1.993 MHz   2.000 MHz   2.008 MHz   1.995 MHz   2.015 MHz
-f0, extracted top                                     2.005 MHz   2.018 MHz   2.018 MHz   2.005 MHz   2.028 MHz
-f0, model against top               at most 3 %       0.57 %      0.92 %      0.52 %      0.46 %      0.63 %
-Q, model                            3.4 to 4.6        3.62        3.68        3.82        4.04        3.71
-Q, extracted top                                      3.66        3.73        3.87        4.07        3.95
-Band-reject depth, model                              28.3 dB     24.3 dB     45.6 dB     18.5 dB     22.8 dB
-Band-reject depth, extracted top                      39.7 dB     36.8 dB     25.2 dB     21.1 dB     15.3 dB
+Code (model f0 nearest 2.000 MHz)                     27          53          10          54          12
+f0, model                                             2.004 MHz   1.996 MHz   1.998 MHz   2.006 MHz   2.011 MHz
+f0, extracted top                                     2.018 MHz   2.014 MHz   2.009 MHz   2.014 MHz   2.023 MHz
+f0, model against top               at most 3 %       0.69 %      0.86 %      0.57 %      0.40 %      0.57 %
+Q, model                            3.4 to 4.6        3.63        3.67        3.82        4.05        3.71
+Q, extracted top                                      3.67        3.73        3.87        4.11        3.95
+Band-reject depth, model                              28.1 dB     24.3 dB     45.9 dB     18.4 dB     22.8 dB
+Band-reject depth, extracted top                      38.5 dB     37.5 dB     25.1 dB     21.0 dB     15.3 dB
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
 
 Under 10 mismatch samples at tt (model_notch testbench, same run) the
-model's band-reject depth lies between 27.2 and 31.6 dB, against the stretch
-aim of 40 dB, and its Q between 3.52 and 3.69.
+model's band-reject depth lies between 26.8 and 28.7 dB, against the stretch
+aim of 40 dB, and its Q between 3.51 and 3.74.
 
 The calibration controller meets its own checks (sar_bench, 0 failed checks
 from three starts) and passes the reset test in Icarus with no unknown output
@@ -201,17 +203,17 @@ to reset, and the next rise of en starts a new calibration.
 The calibration's figures are given in the following table. They come from
 the calibrate testbench (transistors, extracted core, the controller in
 Icarus through d_cosim) in the signoff run of signoff/biquad.toml on a clean
-clone of commit db68199, with en raised 10 ns after a rising edge of clk_ref, the
+clone of commit f8c56f0, with en raised 10 ns after a rising edge of clk_ref, the
 phase that gives the longest time to done.
 
 ================================  ==========  ==========  ==========  ==========  ==========
 Parameter                         tt          slow        fast        hot_lowv    cold_rclow
 ================================  ==========  ==========  ==========  ==========  ==========
-Final code                        24          48          8           50          9
+Final code                        24          47          8           50          9
 Locked                            yes         yes         yes         yes         yes
 Done after enable                 28.99 us    28.99 us    28.99 us    28.99 us    28.99 us
-f0 error after calibration        0.85 %      0.32 %      0.68 %      0.81 %      0.81 %
-One code step in f0               1.16 %      0.75 %      1.85 %      0.72 %      1.79 %
+f0 error after calibration        0.46 %      0.56 %      0.21 %      0.69 %      0.64 %
+One code step in f0               1.16 %      0.76 %      1.85 %      0.72 %      1.79 %
 ================================  ==========  ==========  ==========  ==========  ==========
 
 One code step moves f0 by about half the step in I_B2, 0.81 uA against
@@ -236,8 +238,9 @@ corners (f0_code testbench of plots/biquad_plots.toml, through `make
 plots` on commit fd51b12).
 
 The calibration was also run outside CI in the following cases (make
-long-runs and make model-runs, recorded in "Long runs on transistors",
-sections 2, 5 and 8). With en dropped during calibration and raised 2 us later, the
+long-runs on commit db68199, before the DAC's cascode and the 8.5 um
+detector lead, recorded in "Long runs on transistors" of that commit,
+sections 2 and 5, and make model-runs, section 8 of the present page). With en dropped during calibration and raised 2 us later, the
 calibration started again and ended locked 28.99 us after the second rise, at
 tt (code 24) and at hot_lowv (code 50). A 20 mV step of vag during
 calibration at tt left the final code at 24, the code without the step. On
@@ -273,9 +276,11 @@ figure of this datasheet is given.
 
 Mismatch moves f0 and Q after calibration. The following table gives the
 calibrate testbench with 10 mismatch samples at each corner (make long-runs,
-"Long runs on transistors", section 6, transistors with the extracted core,
-commit db68199). The rows f0_mismatch (at tt) and q_mismatch (at tt and
-cold_rclow) hold the same samples in CI.
+"Long runs on transistors" of commit db68199, section 6, transistors with the
+extracted core). Those runs predate the DAC's cascode, whose two added
+devices change the order of the draws, and have not been run on the present
+circuit. On commit f8c56f0 the rows f0_mismatch (at tt) and q_mismatch (at tt
+and cold_rclow) give the figures of section 4.
 
 ==========  =====  ============  ========================  ====  ============
 Corner      Code   Sample codes  Worst f0 error, samples   Q     Sample Q
@@ -289,12 +294,14 @@ cold_rclow  9      6 to 14       3.34 %                    3.95  3.56 to 4.47
 
 The specification sets f0 under mismatch at tt, where every sample stays
 within 4 %. At the other corners the project holds each sample to the rows
-f0_cal (3 %) and q_cal (3.4 to 4.6), and five samples miss them: the fifth
+f0_cal (3 %) and q_cal (3.4 to 4.6), and on commit db68199 five samples
+missed them: the fifth
 draw at slow (f0 4.44 % high, Q 5.04) and at hot_lowv (4.61 %, Q 4.83), the
 eighth at slow (4.11 %) and two at cold_rclow (3.04 and 3.34 %). These misses
 stand in the pending list of the project, and their cause is not yet traced
 (section 11). The low-pass output offset has a sigma of 0.451 uA over 200
-samples at tt ("Long runs on transistors", section 7), against 0.5 uA.
+samples at tt ("Long runs on transistors" of commit db68199, section 7),
+against 0.5 uA.
 
 8 Temperature drift after calibration
 =====================================
@@ -303,30 +310,30 @@ The calibration runs once, after en rises, and the code is then held while the
 die's temperature moves. The following table gives f0 (the band-pass peak)
 and Q with the code of a calibration at one end of the temperature range held
 at -40, 27 and 105 C, with the same process, supply and R and C (make
-long-runs, "Long runs on transistors", section 3, transistors with the
-extracted core, commit db68199). f0 is given as its departure from
+long-runs RUNS=drift, "Long runs on transistors", section 3, transistors
+with the extracted core, commit f8c56f0). f0 is given as its departure from
 2.000 MHz, so the calibration's own error is included.
 
 ===========================  =============  ====  =========  =========  =========  =======  =======  =======
 Process, supply, R and C     Calibrated at  Code  f0 -40 C   f0 27 C    f0 105 C   Q -40 C  Q 27 C   Q 105 C
 ===========================  =============  ====  =========  =========  =========  =======  =======  =======
-tt, 1.80 V                   -40 C          24    +0.73 %    +0.88 %    -0.31 %    3.60     3.64     3.74
-tt, 1.80 V                   105 C          25    +1.82 %    +1.97 %    +0.77 %    3.61     3.65     3.75
-ss, 1.62 V, high R and C     -40 C          48    +0.32 %    +0.92 %    -0.44 %    3.67     3.73     3.92
-ss, 1.62 V, high R and C     105 C          50    +1.70 %    +2.31 %    +0.90 %    3.69     3.76     3.97
-ss, 1.62 V, low R and C      -40 C          9     +0.77 %    +1.58 %    +0.92 %    3.94     3.87     3.89
-ss, 1.62 V, low R and C      105 C          9     +0.77 %    +1.58 %    +0.92 %    3.94     3.87     3.89
-ff, 1.98 V, low R and C      -40 C          7     +1.21 %    +0.79 %    -1.00 %    3.73     3.73     3.85
-ff, 1.98 V, low R and C      105 C          8     +3.05 %    +2.60 %    +0.77 %    3.74     3.74     3.86
+tt, 1.80 V                   -40 C          24    +0.21 %    +0.48 %    -0.62 %    3.59     3.64     3.73
+tt, 1.80 V                   105 C          24    +0.21 %    +0.48 %    -0.62 %    3.59     3.64     3.73
+ss, 1.62 V, high R and C     -40 C          47    -0.54 %    +0.07 %    -1.24 %    3.66     3.72     3.89
+ss, 1.62 V, high R and C     105 C          50    +1.52 %    +2.17 %    +0.77 %    3.69     3.75     3.97
+ss, 1.62 V, low R and C      -40 C          9     +0.59 %    +1.47 %    +0.81 %    3.94     3.87     3.89
+ss, 1.62 V, low R and C      105 C          9     +0.59 %    +1.47 %    +0.81 %    3.94     3.87     3.89
+ff, 1.98 V, low R and C      -40 C          7     +0.32 %    +0.11 %    -1.49 %    3.73     3.72     3.85
+ff, 1.98 V, low R and C      105 C          8     +2.15 %    +1.91 %    +0.27 %    3.73     3.73     3.85
 ===========================  =============  ====  =========  =========  =========  =======  =======  =======
 
-f0 stays within 3 % of 2.000 MHz and Q within 3.4 to 4.6 in every case but
-one: at ff, 1.98 V, low R and C, the code of a calibration at 105 C (8) puts
-f0 3.05 % high at -40 C. There one code step moves f0 by 1.85 %, and with the
-code held f0 rises by 2.3 % from 105 to -40 C, so the case misses when the
-calibration at 105 C ends above 2.000 MHz, as it does here (0.68 % in the
-ring-down of the calibration run). The case stands in the pending list of
-the project (section 11).
+f0 stays within 2.17 % of 2.000 MHz and Q within 3.59 to 3.97 in all eight
+cases. The largest rise with the code held, +1.88 % from 105 to -40 C at ff,
+1.98 V, low R and C, comes after the native cascode of the DAC holds its
+units' drains at the drain level of their diode, and the 8.5 um lead of the
+detector keeps the calibration at the low-R-and-C corners from ending at the
+code above 2.000 MHz. Only these eight cases and the five sign-off corners
+were run on this circuit; the crossings of the range were not run again.
 
 9 Responses and distortion
 ==========================
@@ -374,11 +381,11 @@ schematics and are not drawn yet.
 The following points are open in this release and stand in the pending list
 of the project with their reasons.
 
-- With the code held from a calibration at 105 C, f0 at ff, 1.98 V, low R
-  and C lies 3.05 % above 2.000 MHz at -40 C, against 3 % (section 8).
 - Under mismatch, five of the 40 samples at slow, hot_lowv and cold_rclow
-  calibrate 3.04 to 4.61 % off, and two of them reach a Q of 4.83 and 5.04
-  (section 7). The samples at tt meet the specification's rows.
+  calibrated 3.04 to 4.61 % off on commit db68199, and two of them reached
+  a Q of 4.83 and 5.04 (section 7); those runs have not been repeated on
+  the present circuit, whose two added DAC devices change the draws. The
+  samples at tt meet the specification's rows.
 - Under mismatch the filter can hold a lasting oscillation: with the draws
   of a netlist whose DAC had eight more devices (commit f4ba575, the same
   filter), one of ten samples at cold_rclow rang at 17.6 uA peak to peak
@@ -388,12 +395,14 @@ of the project with their reasons.
   4.75 to 5.72 at codes 9 to 45; drift testbench by signoff sim on
   f4ba575, extracted core). At cold_rclow with the code held at 62, a
   0.8 V burst at the input leaves a lasting ring of 16 uA peak to peak
-  without mismatch as well; at the codes that the five corners calibrate
-  to, the same burst dies out within 5 us (drift decks of signoff sim
-  turned into transients by hand, extracted core, on f4ba575 at
-  cold_rclow and on the present circuit elsewhere; "Design notes", point
+  without mismatch as well; at the codes that the five corners calibrated
+  to on commit db68199, the same burst dies out within 5 us (drift decks
+  of signoff sim turned into transients by hand, extracted core, on
+  f4ba575 at cold_rclow and on db68199 elsewhere; "Design notes", point
   3.11).
-- At fs, 105 C with low R and C, the DAC's Q-range switch starves I_B1, and
+- make crossings was last run on commit db68199, before the DAC's cascode
+  and the 8.5 um detector lead, and the following four points come from
+  it. At fs, 105 C with low R and C, the DAC's Q-range switch starves I_B1, and
   Q after calibration reads 11.46 at 1.62 V and 25.97 at 1.98 V, where the
   calibration does not lock.
 - The X2 loop keeps 43.3 to 44.8 deg at four crossings at 105 C with high R
@@ -407,6 +416,7 @@ of the project with their reasons.
   met. Its figure is given in section 4.
 - The latch's kick at its inputs is 37 to 46 % of the signal that it decides
   on, against the 7 % that the project set for it ("Long runs on
-  transistors", section 4).
+  transistors" of commit db68199, section 4; not run on the present
+  circuit).
 - Only the filter core is drawn. The other blocks are simulated from their
   schematics with estimated wire loads.

@@ -628,6 +628,23 @@ CI.
    and the detector threshold have to be mended together; the next attempt
    starts from the threshold (point 3.10).
 
+1.53 Copy error of the DAC's units and the detector's lead, second attempt
+   The native cascode of note 1.52 stands again (MCR 10/0.8 um and MCO
+   60/0.8 um, nfet_03v3_nvt), and the lead capacitor C1 of the mux is
+   8.5/8.5 um (about 150 fF, was 8/8 um), which lowers the detector's
+   threshold at every corner (commit f8c56f0). The signoff run of
+   signoff/biquad.toml on a clean clone of that commit (extracted core)
+   calibrated tt, slow, fast, hot_lowv and cold_rclow to codes 24, 47, 8,
+   50 and 9, f0 0.46 % high, 0.56 % low, 0.21, 0.69 and 0.64 % high, and
+   met every row, with its three planted faults caught (SIGNOFF PASS). make long-runs RUNS=drift on the same
+   commit held f0 within 2.17 % of 2.000 MHz and Q within 3.59 to 3.97 in
+   all eight drift cases; the case that missed before, ff, 1.98 V, low R
+   and C calibrated at 105 C, ends at code 8, 0.27 % high at 105 C, and
+   reads 2.15 % high at -40 C. The mismatch group of make long-runs and
+   make crossings were not run on this commit, so the records of their
+   misses (mismatch_corners and the crossing rows of the pending list) are
+   those of commit db68199.
+
 2 Testbenches
 -------------
 
@@ -963,8 +980,9 @@ design pass.
    code above, which then missed at 27 C (note 1.52), and was taken back.
    The calibration at the low-R-and-C corners keeps codes up to about 2.1
    to 2.6 % above 2.000 MHz, so a held-code slope near 2 % meets 3 % only
-   where the calibration happens to end low; the detector's threshold at
-   those corners comes first in the next attempt.
+   where the calibration happens to end low. The second attempt (note
+   1.53), the same cascode with an 8.5 um detector lead, held f0 within
+   2.17 % in all eight drift cases.
 
 3.11 Lasting oscillation under mismatch at cold_rclow
    With the mismatch draws of commit f4ba575 (note 1.51), sample 1 of the

@@ -336,5 +336,6 @@ the run that now covers each.
      - tt, code 25 from -40 C held at 105 C: f0 3.91 % high.
      - serious
      - Weak-inversion OTA2 pair, n-diffusion over poly reference, matched
-       mirror drains (design notes 1.43).
+       mirror drains (design notes 1.43), a native cascode on the DAC's
+       units and an 8.5 um detector lead (design notes 1.53).
      - Drift rows, make long-runs.

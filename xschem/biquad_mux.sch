@@ -73,10 +73,13 @@ T {enable} 1870 464.8 0 0 0.2 0.2 {}
 T {half the PMOS width for
 equal edges} 1870 589.6 0 0 0.2 0.2 {}
 T {44:1 divider to vag with lead network} 2300 -90 0 0 0.4 0.4 {}
-T {lead capacitor, about 135 fF,
+T {lead capacitor, about 150 fF,
 nulls the lags of the latch
 load, OTA1, X1 and the drawn
-core's wiring} 2660 169.2 0 0 0.2 0.2 {}
+core's wiring; 8.5 um puts the
+detector's threshold within one
+code step above 2.000 MHz at
+the low-R-and-C corners} 2660 169.2 0 0 0.2 0.2 {}
 T {430 kOhm, 43 times R2,
 2 uA peak from vag} 2380 459.6 0 0 0.2 0.2 {}
 T {10 kOhm, 40 mVpp at 1.8 V} 2930 464.8 0 0 0.2 0.2 {}

@@ -44,7 +44,7 @@ calibration.
 ## 2 Results
 
 Every figure below comes from one whole `signoff run signoff/biquad.toml`, the
-command that CI runs, on a clean clone of commit db68199, with KLU as
+command that CI runs, on a clean clone of commit f8c56f0, with KLU as
 ngspice's solver. The transistor rows simulate the extracted core
 (layout/biquad_core.tcl, capacitance only) with the other leaf cells from
 xschem, the top in SPICE and the controller in Icarus through d_cosim. The
@@ -54,34 +54,34 @@ extracted top. The corners are
 tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff,
 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
 cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 24,
-48, 8, 50 and 9. Every row was met. That run had no lock to compare, so it
-ended SIGNOFF FAIL on one item only: the pending row of the model's Q, which
-the run found met and which is now removed. biquad_core ended SIGNOFF PASS
-(DRC, LVS, extraction, core_notch).
+47, 8, 50 and 9. Every row was met, the lock was compared and passed, and the
+run ended SIGNOFF PASS. signoff/biquad_core.toml (DRC, LVS, extraction,
+core_notch) was not run there: the drawn core is that of commit db68199,
+where it ended SIGNOFF PASS, and CI runs it again.
 
 The rows of the specification and of the project are listed in the following
 table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.85 % | 0.32 % | 0.68 % | 0.81 % | 0.81 % | calibrate |
+| f0_cal, f0 error after calibration | at most 3 % | 0.46 % | 0.56 % | 0.21 % | 0.69 % | 0.64 % | calibrate |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
-| q_cal | 3.4 to 4.6 | 3.65 | 3.68 | 3.89 | 3.98 | 3.95 | calibrate |
-| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.467 uA | | | | | offset |
-| f0_mismatch, worst of 10 samples | at most 4 % | 2.37 % | | | | | calibrate |
-| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.48 to 3.82 | | | | 3.56 to 4.47 | calibrate |
-| thd_bp | at most 2 % | 0.15 % | 0.18 % | 0.24 % | 0.13 % | 0.67 % | thd |
-| power | at most 0.7 mW | 0.686 mW | | | | | calibrate |
+| q_cal | 3.4 to 4.6 | 3.64 | 3.66 | 3.89 | 3.97 | 3.95 | calibrate |
+| lp_offset, sigma of 30 samples | at most 0.5 uA | 0.450 uA | | | | | offset |
+| f0_mismatch, worst of 10 samples | at most 4 % | 1.18 % | | | | | calibrate |
+| q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.45 to 3.73 | | | | 3.61 to 4.27 | calibrate |
+| thd_bp | at most 2 % | 0.15 % | 0.18 % | 0.24 % | 0.12 % | 0.67 % | thd |
+| power | at most 0.7 mW | 0.683 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
-| function_notch, code 21 | at least 20 dB | 33.9 dB | | | | | notch |
+| function_notch, code 21 | at least 20 dB | 31.1 dB | | | | | notch |
 | stability, worst phase margin | at least 45 deg | 49.6 deg | 51.9 deg | 48.1 deg | 45.7 deg | 56.3 deg | stability |
-| startup | at most 3 us | 2.55 us | 2.77 us | 2.82 us | 2.32 us | 2.60 us | startup |
-| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 33.2 % | 46.2 % | 17.3 % | 46.1 % | 19.7 % | tuning |
-| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 31.7 % | 6.9 % | 61.8 % | 5.8 % | 57.4 % | tuning |
+| startup | at most 3 us | 2.59 us | 2.81 us | 2.89 us | 2.35 us | 2.64 us | startup |
+| tuning_low (project), f0 at code 0 below 2 MHz | at least 3 % | 33.5 % | 46.3 % | 17.7 % | 46.2 % | 19.8 % | tuning |
+| tuning_high (project), f0 at code 63 above 2 MHz | at least 3 % | 31.2 % | 6.8 % | 61.1 % | 5.7 % | 57.2 % | tuning |
 | tuning_monotonic (project) | 1 | 1 | 1 | 1 | 1 | 1 | tuning |
-| model_f0, model f0 against the extracted top | at most 3 % | 0.57 % | 0.92 % | 0.52 % | 0.46 % | 0.63 % | model |
-| model_q (project), model Q at its own code | 3.4 to 4.6 | 3.62 | 3.68 | 3.82 | 4.04 | 3.71 | model |
-| notch_depth (stretch), model, 10 samples | at least 40 dB | 27.2 to 31.6 dB | | | | | model_notch |
+| model_f0, model f0 against the extracted top | at most 3 % | 0.69 % | 0.86 % | 0.57 % | 0.40 % | 0.57 % | model |
+| model_q (project), model Q at its own code | 3.4 to 4.6 | 3.63 | 3.67 | 3.82 | 4.05 | 3.71 | model |
+| notch_depth (stretch), model, 10 samples | at least 40 dB | 26.8 to 28.7 dB | | | | | model_notch |
 | logic_bench, failed checks | 0 | 0 | | | | | sar_bench |
 | logic_reset, unknown outputs | 0 | 0 | | | | | sar_reset (Icarus) |
 | logic_setup, slow and fast, 5 % derate | at least 0 ns | 47.9 ns | | | | | sar_flow |
@@ -92,28 +92,31 @@ The four planted faults are each
 caught by the check they aim at: R3's length slipped by a decimal point in
 the core (tuning_high), DVCCTA2's Z source units at half width in its
 schematic only (model_f0), cmp inverted in the controller (logic_bench), and
-R1 strapped to x1 in the layout (LVS of signoff/biquad_core.toml). That
-run shared the machine's 8 cores with the crossing and long runs, so its
-wall time does not stand for CI's.
+R1 strapped to x1 in the layout (LVS of signoff/biquad_core.toml); the
+first three were caught in that run, the fourth in the run of
+signoff/biquad_core.toml on commit db68199, whose core is the present one.
+That run shared the machine's 8 cores with the drift runs of make
+long-runs, so its wall time does not stand for CI's.
 
 The calibration runs once, and its code is then held while the die's
 temperature moves. Calibrated at one end of -40 to 105 C and read at -40, 27
-and 105 C, f0 stays within 2.31 % of 2.000 MHz and Q within 3.60 to 3.97 in
-seven of the eight cases of make long-runs (tt at 1.80 V; ss at 1.62 V with
-high and with low R and C; ff at 1.98 V with low R and C). The eighth, ff
-calibrated at 105 C and read at -40 C, puts f0 3.05 % high against 3 %
-(doc/long_runs.rst, section 3). That case, five of the mismatch samples at
-slow, hot_lowv and cold_rclow (section 6 there) and the latch's kick miss the
-project's checks and stand in signoff/pending, and so does a lasting
-oscillation of the filter that one mismatch draw at cold_rclow held from the
-release of the hold, drawn on a netlist whose DAC had eight more devices
-(signoff run of signoff/biquad.toml on commit f4ba575, extracted core;
-"Design notes", point 3.11). So do 9 of the 32 crossings
-of make crossings (doc/crossings.rst): at fs, 105 C with low R and C the
-DAC's Q-range switch starves I_B1 and Q after calibration reads 11.46 and
-25.97, the X2 loop keeps 43.3 to 44.8 deg at four crossings, the vag buffer
-has no readable margin and start-up takes up to 5.47 us at sf, 1.62 V,
--40 C, and the tuning margin at code 63 falls to 0.7 %.
+and 105 C, f0 stays within 2.17 % of 2.000 MHz and Q within 3.59 to 3.97 in
+all eight cases of make long-runs (tt at 1.80 V; ss at 1.62 V with high and
+with low R and C; ff at 1.98 V with low R and C; doc/long_runs.rst, section
+3, commit f8c56f0). Only that group of make long-runs was run on the present
+circuit. Its other groups and make crossings were last run on commit
+db68199, before the DAC's cascode and the 8.5 um detector lead (their pages
+in that commit): there five of the mismatch samples at slow, hot_lowv and
+cold_rclow and the latch's kick missed the project's checks, and so did 9 of
+the 32 crossings: at fs, 105 C with low R and C the DAC's Q-range switch
+starved I_B1 and Q after calibration read 11.46 and 25.97, the X2 loop kept
+43.3 to 44.8 deg at four crossings, the vag buffer had no readable margin
+and start-up took up to 5.47 us at sf, 1.62 V, -40 C, and the tuning margin
+at code 63 fell to 0.7 %. These stand in signoff/pending, and so does a
+lasting oscillation of the filter that one mismatch draw at cold_rclow held
+from the release of the hold, drawn on a netlist whose DAC had eight more
+devices (signoff run of signoff/biquad.toml on commit f4ba575, extracted
+core; "Design notes", point 3.11).
 
 The datasheet (doc/datasheet.rst) gives these figures with the plots. The
 crossings of the range are recorded in doc/crossings.rst, and the long runs
