@@ -15,7 +15,7 @@ PLOTS     ?=
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist rtl model sar-reset sar-bench sar-flow model-runs plots test calibrate crossings long-runs layout layout-png clean
+.PHONY: all netlist rtl model sar-reset sar-bench sar-flow model-runs plots test calibrate crossings long-runs release-runs layout layout-png clean
 
 all: netlist rtl model
 
@@ -131,6 +131,20 @@ crossings: all layout
 long-runs: all layout
 	$(TCLSH) scripts/long_runs.tcl -jobs $(JOBS) \
 	  $(if $(RUNS),-runs $(RUNS)) $(if $(SAMPLES),-samples $(SAMPLES))
+
+# ------------------------------------------------------------------------------
+# Release of the hold under mismatch, outside CI
+# ------------------------------------------------------------------------------
+# The rows release_* of long_runs/biquad_long.toml: operating points and the
+# power-up with the code held at 32 on 40 draws at cold_rclow, the power-up on
+# 10 draws at each other sign-off corner, and the calibration from a power-up
+# at cold_rclow. About five CPU-hours with the extracted core; signoff prints
+# each row's verdict, and the runs stay in build/release.
+release-runs: all layout
+	signoff sim long_runs/biquad_long.toml release_op release \
+	  --corner cold_rclow --samples 40 -j $(JOBS) --out build/release/cold_rclow
+	signoff sim long_runs/biquad_long.toml release \
+	  --corner tt,slow,fast,hot_lowv --samples 10 -j $(JOBS) --out build/release/corners
 
 # ------------------------------------------------------------------------------
 # Long runs on the model, outside CI

@@ -36,7 +36,14 @@ meas tran supply_current avg i(vdd) from=31u to=33u
 meas tran supply_voltage avg v(vdd) from=31u to=33u
 let power_mw = -supply_current * supply_voltage * 1e3
 
-print cal_time_us code power_mw
+* Band-pass current 0.3 to 1.8 us after done, with the input quiet: a
+* settled filter carries only the clock's feed-through, under 0.5 uA peak to
+* peak, while one left in its large-signal oscillation carries 5 to 12 uA.
+meas tran bp_quiet_max max i(vam_bp) from=30.05u to=31.55u
+meas tran bp_quiet_min min i(vam_bp) from=30.05u to=31.55u
+let bp_quiet_ua = (bp_quiet_max - bp_quiet_min) * 1e6
+
+print cal_time_us code power_mw bp_quiet_ua
 
 set wr_singlescale
 set wr_vecnames
