@@ -136,15 +136,17 @@ long-runs: all layout
 # Release of the hold under mismatch, outside CI
 # ------------------------------------------------------------------------------
 # The rows release_* of long_runs/biquad_long.toml: operating points and the
-# power-up with the code held at 32 on 40 draws at cold_rclow, the power-up on
-# 10 draws at each other sign-off corner, and the calibration from a power-up
-# at cold_rclow. About five CPU-hours with the extracted core; signoff prints
-# each row's verdict, and the runs stay in build/release.
+# power-up with the code held at 32 on 40 draws at cold_rclow, the calibration
+# from a power-up on the first 5 of them, and the power-up on 10 draws at each
+# other sign-off corner. About eight CPU-hours with the extracted core;
+# signoff prints each row's verdict, and the runs stay in build/release.
 release-runs: all layout
-	signoff sim long_runs/biquad_long.toml release_op release \
-	  --corner cold_rclow --samples 40 -j $(JOBS) --out build/release/cold_rclow
-	signoff sim long_runs/biquad_long.toml release \
-	  --corner tt,slow,fast,hot_lowv --samples 10 -j $(JOBS) --out build/release/corners
+	signoff sim long_runs/biquad_long.toml release_op release --corner cold_rclow \
+	  --samples 40 -j $(JOBS) --out build/release/cold_rclow
+	signoff sim long_runs/biquad_long.toml calibrate_ramp --corner cold_rclow \
+	  --samples 5 -j $(JOBS) --out build/release/calibrate
+	signoff sim long_runs/biquad_long.toml release --corner tt,slow,fast,hot_lowv \
+	  --samples 10 -j $(JOBS) --out build/release/corners
 
 # ------------------------------------------------------------------------------
 # Long runs on the model, outside CI
