@@ -6,4 +6,6 @@
 * Supplies
 * ------------------------------------------------------------------------------
 vdd    vdd  0  {vdd}
-.include $ROOT/bench/fixture_loads.spice
+* ngspice reads an .include beside the file that holds it, so the model
+* bench's decks, which name this file by its full path, find it too.
+.include fixture_loads.spice

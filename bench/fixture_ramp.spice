@@ -8,4 +8,6 @@
 * Supplies
 * ------------------------------------------------------------------------------
 vdd    vdd  0  pwl(0 0 1u {vdd})
-.include $ROOT/bench/fixture_loads.spice
+* ngspice reads an .include beside the file that holds it, so the model
+* bench's decks, which name this file by its full path, find it too.
+.include fixture_loads.spice
