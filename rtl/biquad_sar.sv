@@ -17,7 +17,14 @@ module biquad_sar (
     localparam logic [1:0] TEST = 2'd2;
     localparam logic [1:0] HOLD = 2'd3;
 
-    localparam logic [2:0] WAIT_LAST = 3'd6;
+    // cal, which lets nodes a and b go, rises at the fifth edge after the
+    // reset is released, 3.49 us after en, once the start-up transient of
+    // the bias and vag has passed (start-up row, at most 3 us at the five
+    // corners); a filter let go during that transient takes its kick.
+    // Three edges then pass before bit 5, so that done still comes at the
+    // 58th edge after en.
+    localparam logic [2:0] IDLE_LAST = 3'd4;
+    localparam logic [2:0] WAIT_LAST = 3'd2;
     localparam logic [5:0] MID_CODE  = 6'b100000;
 
     logic       sync_first;
@@ -81,9 +88,13 @@ module biquad_sar (
         end else begin
             case (state)
                 IDLE: begin
-                    state <= WAIT;
-                    cal   <= 1'b1;
-                    count <= 3'd0;
+                    if (count == IDLE_LAST) begin
+                        state <= WAIT;
+                        cal   <= 1'b1;
+                        count <= 3'd0;
+                    end else begin
+                        count <= count + 3'd1;
+                    end
                 end
 
                 WAIT: begin
