@@ -115,16 +115,19 @@ Section 11 lists them.
 Every figure in the following table comes from transistors, with the filter
 core extracted from its layout (capacitance only), the other blocks from
 their schematics and the controller in Icarus through d_cosim, in the
-signoff run of signoff/biquad.toml on a clean clone of commit f8c56f0. qsel is 01.
+signoff run of signoff/biquad.toml on a clean clone of commit 10956b0, which
+holds the present circuit, controller and configuration (it entered the
+history as commit dfe3833). qsel is 01.
 
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 Parameter                           Limit             tt          slow        fast        hot_lowv    cold_rclow  Testbench
 ==================================  ================  ==========  ==========  ==========  ==========  ==========  ============
 Calibrated code                                       24          47          8           50          9           calibrate
 f0 after calibration (ring-down)                      2.009 MHz   1.989 MHz   2.004 MHz   2.014 MHz   2.013 MHz   calibrate
-f0 error after calibration          at most 3 %       0.46 %      0.56 %      0.21 %      0.69 %      0.64 %      calibrate
+f0 error after calibration          at most 3 %       0.45 %      0.56 %      0.21 %      0.69 %      0.64 %      calibrate
 Calibration time after enable       at most 30 us     28.99 us    28.99 us    28.99 us    28.99 us    28.99 us    calibrate
 Band-pass Q after calibration       3.4 to 4.6        3.64        3.66        3.89        3.97        3.95        calibrate
+Band-pass current after done        at most 1 uA      0.352 uA    0.305 uA    0.435 uA    0.300 uA    0.444 uA    calibrate
 Band-pass THD, 100 mVpp at f0       at most 2 %       0.15 %      0.18 %      0.24 %      0.12 %      0.67 %      thd
 Supply power, calibrated            at most 0.7 mW    0.683 mW    0.560 mW    0.792 mW    0.997 mW    0.353 mW    calibrate
 Worst phase margin                  at least 45 deg   49.6 deg    51.9 deg    48.1 deg    45.7 deg    56.3 deg    stability
@@ -136,7 +139,10 @@ f0 at code 63 (band-reject null)    above 2.06 MHz    2.624 MHz   2.136 MHz   3.
 The supply power is specified at tt only, and the other corners are given
 for information. The limits on f0 at codes 0 and 63 are the project's own
 (3 % of margin on each side of 2.000 MHz), as is the rise of f0 at every
-code step checked, which holds at every corner.
+code step checked, which holds at every corner. So is the limit on the
+band-pass current after done, peak to peak from 0.3 to 1.8 us after done
+with the input quiet: it is the tail of the calibration signal where the
+filter has settled, and a filter left oscillating would carry several uA.
 
 The following figures are specified at tt, in the same run.
 
@@ -150,14 +156,18 @@ Band-reject depth at its null, code 21          at least 20 dB    31.1 dB       
 ==============================================  ================  ============  ====================================
 
 At cold_rclow the same 10 samples of the calibrate testbench give Q from
-3.61 to 4.27 and f0 within 2.16 %.
+3.61 to 4.27 and f0 within 2.16 %. After done, the band-pass current of the
+10 samples carries 0.329 to 0.368 uA peak to peak at tt and 0.392 to 0.488
+uA at cold_rclow.
 
 The model of the filter (veriloga/biquad.va) takes its parameters from block
 runs of both DVCCTAs, the DAC and the bias at each corner, and from the
 resistor segments, MIM units and wiring of the extracted core. The model bench
 picks the code at which the model's band-reject null lies nearest 2.000 MHz
-and runs the extracted top at the same code. Its figures, from the same run,
-are given in the following table. The model's Q comes from the ring-down of
+and runs the extracted top at the same code. Its figures, from signoff sim
+signoff/biquad.toml model at the five corners on commit dfe3833 (the model
+bench of the run above stopped on an include of the testbenches' fixture,
+mended in commit 8942d9e), are given in the following table. The model's Q comes from the ring-down of
 an input step, the top's from the -3 dB width of its band-pass response.
 
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
@@ -173,7 +183,8 @@ Band-reject depth, model                              28.1 dB     24.3 dB     45
 Band-reject depth, extracted top                      38.5 dB     37.5 dB     25.1 dB     21.0 dB     15.3 dB
 ==================================  ================  ==========  ==========  ==========  ==========  ==========
 
-Under 10 mismatch samples at tt (model_notch testbench, same run) the
+Under 10 mismatch samples at tt (model_notch testbench, in the signoff run
+on commit 10956b0) the
 model's band-reject depth lies between 26.8 and 28.7 dB, against the stretch
 aim of 40 dB, and its Q between 3.51 and 3.74.
 
@@ -181,7 +192,7 @@ The calibration controller meets its own checks (sar_bench, 0 failed checks
 from three starts) and passes the reset test in Icarus with no unknown output
 (sar_reset). Through the PDK's stock OpenROAD flow on sky130hd (sar_flow, slow
 corner ss_n40C_1v60 and fast corner ff_n40C_1v95, 5 % derate) it keeps
-47.9 ns of setup slack and 0.24 ns of hold slack, with no routing or DRC
+47.9 ns of setup slack and 0.22 ns of hold slack, with no routing or DRC
 violation.
 
 5 Calibration
@@ -190,21 +201,23 @@ violation.
 The IP calibrates f0 once after en rises. While en is low the bias is off,
 the controller is held in reset and nodes a and b of the filter are held at
 vag. The reset is released through two flip-flops on clk_ref, and the
-controller then asserts cal. The mux drives the filter input with a 40 mVpp
-square wave about vag made from clk_ref, and the band-pass current, copied at
-ratio 4 into a 50 kOhm load, is AC-coupled into a StrongARM latch that
-samples it at each rising edge of clk_ref. A sample above vag means that f0
-lies above the clock, and the trial bit is then cleared. The controller waits
-7 cycles and tests bits 5 to 0 for 8 cycles each, deciding each bit by the
-majority of the samples of cycles 6, 7 and 8. Then cal falls, done rises and
-the code is held until en falls. A low level on en at any time returns the IP
+controller asserts cal at the fifth edge after that, 3.49 us after en, so
+that nodes a and b are let go only after the start-up transient of the bias
+and vag (start-up row, at most 3 us). The mux drives the filter input with a
+40 mVpp square wave about vag made from clk_ref, and the band-pass current,
+copied at ratio 4 into a 50 kOhm load, is AC-coupled into a StrongARM latch
+that samples it at each rising edge of clk_ref. A sample above vag means that
+f0 lies above the clock, and the trial bit is then cleared. The controller
+waits 3 cycles and tests bits 5 to 0 for 8 cycles each, deciding each bit by
+the majority of the samples of cycles 6, 7 and 8. Then cal falls, done rises
+and the code is held until en falls. A low level on en at any time returns the IP
 to reset, and the next rise of en starts a new calibration.
 
 The calibration's figures are given in the following table. They come from
 the calibrate testbench (transistors, extracted core, the controller in
 Icarus through d_cosim) in the signoff run of signoff/biquad.toml on a clean
-clone of commit f8c56f0, with en raised 10 ns after a rising edge of clk_ref, the
-phase that gives the longest time to done.
+clone of commit 10956b0, with en raised 10 ns after a rising edge of clk_ref,
+the phase that gives the longest time to done.
 
 ================================  ==========  ==========  ==========  ==========  ==========
 Parameter                         tt          slow        fast        hot_lowv    cold_rclow
@@ -212,7 +225,7 @@ Parameter                         tt          slow        fast        hot_lowv  
 Final code                        24          47          8           50          9
 Locked                            yes         yes         yes         yes         yes
 Done after enable                 28.99 us    28.99 us    28.99 us    28.99 us    28.99 us
-f0 error after calibration        0.46 %      0.56 %      0.21 %      0.69 %      0.64 %
+f0 error after calibration        0.45 %      0.56 %      0.21 %      0.69 %      0.64 %
 One code step in f0               1.16 %      0.76 %      1.85 %      0.72 %      1.79 %
 ================================  ==========  ==========  ==========  ==========  ==========
 
@@ -224,10 +237,13 @@ lies from 1 to 62 and f0 is within two such steps of 2.000 MHz.
 
 The plot shows the code and the band-pass current against time during a
 calibration at tt (calibration testbench of plots/biquad_plots.toml, through
-`make plots` on commit fd51b12, whose circuit is that of db68199, transistors
-with the extracted core). The code steps through 32, 16, 24, 28, 26 and 25
-and ends at 24, and a 10 mV input step at 34 us starts the
-ring-down from which f0 and Q are taken.
+`make plots PLOTS=response,f0_code,calibration` on commit dfe3833, with
+changes to documents only in the working copy, transistors with the
+extracted core). The band-pass current takes the start-up kick of the bias
+and vag about 2 us after en, while nodes a and b are still held, and carries
+the calibration signal from the release of the hold 3.49 us after en. The
+code steps through 32, 16, 24, 28, 26 and 25 and ends at 24, and a 10 mV
+input step at 34 us starts the ring-down from which f0 and Q are taken.
 
 .. image:: tuning.png
 
@@ -235,7 +251,7 @@ f0 rises with the code at every corner, as a successive approximation needs,
 and 2.000 MHz lies inside the range with margin at both ends. The plot gives
 f0 (the band-reject null) of the extracted top against the code at the five
 corners (f0_code testbench of plots/biquad_plots.toml, through `make
-plots` on commit fd51b12).
+plots` on commit dfe3833).
 
 The calibration was also run outside CI in the following cases (make
 long-runs on commit db68199, before the DAC's cascode and the 8.5 um
@@ -303,6 +319,28 @@ stand in the pending list of the project, and their cause is not yet traced
 samples at tt ("Long runs on transistors" of commit db68199, section 7),
 against 0.5 uA.
 
+The release of the hold is checked on mismatch draws by make release-runs
+(rows release_* of long_runs/biquad_long.toml, transistors with the
+extracted core, outside CI). At code 32, the code at the release, x1 lies
+-68.0 to +39.4 mV from vag over 40 draws at cold_rclow (release_op, commit
+5413864). From a power-up, vdd ramped in 1 us and en raised 1.26 us later,
+with the code held at 32 and the controller letting nodes a and b go 3.49 us
+after en, the band-pass current of those 40 draws carries 0.30 to 0.48 uA
+peak to peak over cycles 5 to 8 of bit 5 and 0.30 to 0.48 uA from 16 to 20
+us after the start, which is the calibration signal alone (release
+testbench, signoff sim on commit dfe3833). At tt,
+slow, fast and hot_lowv, 10 draws each carry 0.69 to 0.85, 0.44 to 0.62,
+0.37 to 0.43 and 0.42 to 0.50 uA over bit 5, the same as from 16 to 20 us,
+which is the calibration signal at code 32 there (same testbench and
+commit). The
+calibration from the same power-up on the first five draws at cold_rclow
+ends 1.35 to 1.95 % from 2.000 MHz with Q from 3.91 to 4.27, and 0.45 to
+0.49 uA after done (calibrate_ramp testbench, signoff sim on commit
+dfe3833). Before commit dfe3833 the hold was let go 1.49 us after en,
+where the start-up of the bias and vag kicks the free filter 0.8 us later,
+and draws 5 and 36 rang at 9.09 and 7.02 uA through bit 5; none kept
+oscillating to 20 us ("Design notes", point 1.54).
+
 8 Temperature drift after calibration
 =====================================
 
@@ -328,7 +366,12 @@ ff, 1.98 V, low R and C      105 C          8     +2.15 %    +1.91 %    +0.27 % 
 ===========================  =============  ====  =========  =========  =========  =======  =======  =======
 
 f0 stays within 2.17 % of 2.000 MHz and Q within 3.59 to 3.97 in all eight
-cases. The largest rise with the code held, +1.88 % from 105 to -40 C at ff,
+cases. Those runs predate the controller's later release of the hold (commit
+dfe3833). With it, the calibrations at the eight ends end at the same codes
+(the signoff run on commit 10956b0 at slow, hot_lowv, cold_rclow and fast,
+and the calibrate testbench of long_runs/biquad_long.toml by signoff sim on
+commit dfe3833 at the other four ends), and the circuit that holds the code
+is unchanged, so the table stands. The largest rise with the code held, +1.88 % from 105 to -40 C at ff,
 1.98 V, low R and C, comes after the native cascode of the DAC holds its
 units' drains at the drain level of their diode, and the 8.5 um lead of the
 detector keeps the calibration at the low-R-and-C corners from ending at the
@@ -339,10 +382,10 @@ were run on this circuit; the crossings of the range were not run again.
 ==========================
 
 The responses of the three outputs at tt are plotted below (response testbench
-of plots/biquad_plots.toml through `make plots` on commit fd51b12, whose
-circuit is that of db68199, transistors with the extracted core, code 21,
-three steps below the code to which tt calibrates). The band-pass peak lies
-at 1.950 MHz and the band-reject null at 1.895 MHz. The null lies below the pole because the
+of plots/biquad_plots.toml through `make plots` on commit dfe3833,
+transistors with the extracted core, code 21, three steps below the code to
+which tt calibrates). The band-pass peak lies at 1.94 MHz and the
+band-reject null at 1.895 MHz, read on the plot's grid of 0.6 % steps. The null lies below the pole because the
 delay of OTA1 and node c in the damping loop acts as a negative capacitance at
 node a, which raises the pole and leaves the null in place.
 
@@ -386,20 +429,19 @@ of the project with their reasons.
   a Q of 4.83 and 5.04 (section 7); those runs have not been repeated on
   the present circuit, whose two added DAC devices change the draws. The
   samples at tt meet the specification's rows.
-- Under mismatch the filter can hold a lasting oscillation: with the draws
-  of a netlist whose DAC had eight more devices (commit f4ba575, the same
-  filter), one of ten samples at cold_rclow rang at 17.6 uA peak to peak
-  from the release of the hold to the end of the calibrate testbench and
-  ended at code 62 (signoff run of signoff/biquad.toml on a clean clone of
-  f4ba575, extracted core), while that draw is stable for small signals (Q
-  4.75 to 5.72 at codes 9 to 45; drift testbench by signoff sim on
-  f4ba575, extracted core). At cold_rclow with the code held at 62, a
-  0.8 V burst at the input leaves a lasting ring of 16 uA peak to peak
-  without mismatch as well; at the codes that the five corners calibrated
-  to on commit db68199, the same burst dies out within 5 us (drift decks
-  of signoff sim turned into transients by hand, extracted core, on
-  f4ba575 at cold_rclow and on db68199 elsewhere; "Design notes", point
-  3.11).
+- The filter has a lasting large-signal oscillation beside its operating
+  point. At cold_rclow with the code held at 62, a 0.8 V burst at the input
+  leaves a ring of 16 uA peak to peak, with and without mismatch; at the
+  codes that the five corners calibrated to on commit db68199, the same
+  burst dies out within 5 us (drift decks of signoff sim turned into
+  transients by hand, extracted core, on f4ba575 at cold_rclow and on
+  db68199 elsewhere; "Design notes", point 3.11). With the draws of a
+  netlist whose DAC had eight more devices (commit f4ba575), the release of
+  the hold 1.49 us after en threw one of ten samples at cold_rclow into it,
+  and that sample calibrated to code 62. The hold is now let go 3.49 us
+  after en, and no draw of make release-runs rings through bit 5 or keeps
+  oscillating (section 7); the mismatch group of make long-runs, which
+  calibrates 10 draws at each corner, has not been run with it.
 - make crossings was last run on commit db68199, before the DAC's cascode
   and the 8.5 um detector lead, and the following four points come from
   it. At fs, 105 C with low R and C, the DAC's Q-range switch starves I_B1, and

@@ -645,6 +645,48 @@ CI.
    misses (mismatch_corners and the crossing rows of the pending list) are
    those of commit db68199.
 
+1.54 Release of the hold after the start-up transient
+   The controller asserted cal, which lets nodes a and b go, at the first
+   edge after its reset was released, 1.49 us after en. From a power-up
+   (release testbench: vdd ramped in 1 us, en 1.26 us later, code held at
+   32, the controller driving cal and done; extracted core) the band-pass
+   current at cold_rclow takes a kick of 6.4 uA peak to peak 2.3 to 2.7 us
+   after en from the start-up of the bias and vag, with nodes a and b held
+   or free. With the release at 1.49 us that kick reached a free filter.
+   On 40 draws at cold_rclow (signoff sim long_runs/biquad_long.toml
+   release --samples 40, commit 5413864), draw 5 then rang at about 9.8
+   uA peak to peak from 2.3 to about 11 us after en, and draws 5 and 36
+   read 9.09 and 7.02 uA over cycles 5 to 8 of bit 5, against 0.30 to 0.69
+   uA in the other 38. Of the 160 runs at cold_rclow with that release (seed
+   sets 1 and 3 with vdd already up at the start, as in the calibrate
+   testbench, and sets 1 and 5 from the power-up), none carried more than
+   0.48 uA at the end of its run (15 to 19 us after the start with vdd up,
+   16 to 20 us from the power-up), so the lasting oscillation of point 3.11
+   was not met on these draws; seed set 5 held three more draws that rang through bit 5 (3.18, 2.90 and
+   2.00 uA). The calibration from the power-up (calibrate_ramp) on draws 1
+   to 5 still met f0_cal and q_cal (1.35 to 1.95 %, Q 3.91 to 4.27): draw
+   5 rang through bit 5's decisions and ended at code 8 all the same.
+   Draw 50022 of set 5 through that testbench (its run deck with the seed
+   changed, run by hand) rang at about 9 uA until 5 us after en and
+   calibrated to code 10, 2.06 % high; with the later release below the
+   same draw, run the same way, shows only the start-up kick while held and
+   ends at the same code.
+
+   The controller now asserts cal at the fifth edge after its reset, 3.49
+   us after en, past the start-up row's 3 us, and waits three edges instead
+   of seven before bit 5, so done still comes 28.99 us after en and every
+   bit keeps its timing (commit dfe3833). On the same 40 draws the band-pass
+   current then reads 0.30 to 0.48 uA over bit 5 and from 16 to 20 us
+   (draws 5 and 36: 0.34 and 0.31 uA), and 10 draws at each of tt, slow,
+   fast and hot_lowv read 0.37 to 0.85 uA, the calibration signal at code
+   32 there, over bit 5 and at the end alike. The calibration from the
+   power-up on draws 1 to 5 ends at the same codes as before. The signoff
+   run of signoff/biquad.toml on a clean clone of commit 10956b0 (this controller,
+   before its rebase onto the fixture's mend) calibrated the five corners
+   to the codes of commit f8c56f0 (24, 47, 8, 50, 9) and met every row but
+   model_f0 and model_q, whose model bench had stopped on an include of the
+   fixture; signoff sim of the model bench on commit dfe3833 met both.
+
 2 Testbenches
 -------------
 
@@ -832,6 +874,17 @@ CI.
    so that about 12 to 15 threads ran at once, and every run that the docs
    cite ended within the limit. The 30 minutes stand; the fix is to keep the
    threads near the number of cores.
+
+2.26 Power-up against a supply already up
+   The testbenches' fixture holds vdd at its value from the start, so a
+   run begins at the operating point of the disabled IP. From that start
+   the release ring at cold_rclow, code 32, peaked at 1.3 uA without
+   mismatch, and no draw of seed sets 1 and 3 carried more than 0.48 uA 14
+   to 18 us after en (the only window read there); from a power-up, vdd ramped in 1 us with
+   en low, the nodes start discharged, the start-up kick of the bias and
+   vag grows to 6.4 uA, and draws 5 and 36 of set 1 rang through bit 5
+   (note 1.54). The release testbench and calibrate_ramp start from the
+   power-up (bench/fixture_ramp.spice).
 
 3 Open points
 -------------
@@ -1028,4 +1081,6 @@ design pass.
    cold_rclow with 10 samples, extracted core; that run was stopped after
    samples 1 and 2, and sample 2 read as before). A later release thus
    keeps the start-up ring out of the decisions of that draw, but its Q
-   under mismatch still sits at the row's edge. No mend is built.
+   under mismatch still sits at the row's edge. That later release is now
+   the controller's (note 1.54); the oscillation itself, which a large
+   burst starts at code 62, stays.

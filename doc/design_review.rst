@@ -339,3 +339,9 @@ the run that now covers each.
        mirror drains (design notes 1.43), a native cascode on the DAC's
        units and an 8.5 um detector lead (design notes 1.53).
      - Drift rows, make long-runs.
+   * - D6
+     - cold_rclow, mismatch: hold let go 1.49 us after en, during the
+       start-up kick; two of 40 draws rang through bit 5.
+     - serious
+     - Nodes a and b let go 3.49 us after en (design notes 1.54).
+     - release_* rows, make release-runs.

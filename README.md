@@ -39,13 +39,18 @@ that f0 lies above the clock, and the controller clears the trial bit. The
 DAC sets the tail current of OTA2 to I_B2 = 0.81 uA (19 + code) at tt, and the tail
 of OTA1 follows at the ratio chosen by qsel, so Q tracks the tuning. Nodes a
 and b of the filter are held at vag until the controller starts the
-calibration.
+calibration, 3.49 us after en, once the start-up transient of the bias and
+vag has passed.
 
 ## 2 Results
 
 Every figure below comes from one whole `signoff run signoff/biquad.toml`, the
-command that CI runs, on a clean clone of commit f8c56f0, with KLU as
-ngspice's solver. The transistor rows simulate the extracted core
+command that CI runs, on a clean clone of commit 10956b0, with KLU as
+ngspice's solver. That commit holds the present circuit, controller and
+configuration; it entered the history as commit dfe3833, after commit 8942d9e
+had mended an include of the testbenches' fixture that had stopped its model
+bench, so the model rows come from `signoff sim signoff/biquad.toml model`
+at the five corners on commit dfe3833. The transistor rows simulate the extracted core
 (layout/biquad_core.tcl, capacitance only) with the other leaf cells from
 xschem, the top in SPICE and the controller in Icarus through d_cosim. The
 model rows come from the Verilog-A model (veriloga/biquad.va), whose
@@ -54,8 +59,8 @@ extracted top. The corners are
 tt (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff,
 1.98 V, 105 C, low R and C), hot_lowv (ss, 1.62 V, 105 C, high R and C) and
 cold_rclow (ss, 1.62 V, -40 C, low R and C). The calibrated codes were 24,
-47, 8, 50 and 9. Every row was met, the lock was compared and passed, and the
-run ended SIGNOFF PASS. signoff/biquad_core.toml (DRC, LVS, extraction,
+47, 8, 50 and 9. Every other row was met and the lock was compared and
+passed; with the model rows unread, that run ended SIGNOFF FAIL. signoff/biquad_core.toml (DRC, LVS, extraction,
 core_notch) was not run there: the drawn core is that of commit db68199,
 where it ended SIGNOFF PASS, and CI runs it again.
 
@@ -64,12 +69,14 @@ table with the figure at each corner.
 
 | Row | Limit | tt | slow | fast | hot_lowv | cold_rclow | Run |
 |---|---|---|---|---|---|---|---|
-| f0_cal, f0 error after calibration | at most 3 % | 0.46 % | 0.56 % | 0.21 % | 0.69 % | 0.64 % | calibrate |
+| f0_cal, f0 error after calibration | at most 3 % | 0.45 % | 0.56 % | 0.21 % | 0.69 % | 0.64 % | calibrate |
 | cal_time | at most 30 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | 28.99 us | calibrate |
 | q_cal | 3.4 to 4.6 | 3.64 | 3.66 | 3.89 | 3.97 | 3.95 | calibrate |
 | lp_offset, sigma of 30 samples | at most 0.5 uA | 0.450 uA | | | | | offset |
 | f0_mismatch, worst of 10 samples | at most 4 % | 1.18 % | | | | | calibrate |
 | q_mismatch (project), 10 samples | 3.4 to 4.6 | 3.45 to 3.73 | | | | 3.61 to 4.27 | calibrate |
+| quiet_after_done (project), band-pass current 0.3 to 1.8 us after done | at most 1 uA | 0.352 uA | 0.305 uA | 0.435 uA | 0.300 uA | 0.444 uA | calibrate |
+| quiet_mismatch (project), 10 samples | at most 1 uA | 0.329 to 0.368 uA | | | | 0.392 to 0.488 uA | calibrate |
 | thd_bp | at most 2 % | 0.15 % | 0.18 % | 0.24 % | 0.12 % | 0.67 % | thd |
 | power | at most 0.7 mW | 0.683 mW | | | | | calibrate |
 | function, locked | 1 | 1 | 1 | 1 | 1 | 1 | calibrate |
@@ -85,7 +92,7 @@ table with the figure at each corner.
 | logic_bench, failed checks | 0 | 0 | | | | | sar_bench |
 | logic_reset, unknown outputs | 0 | 0 | | | | | sar_reset (Icarus) |
 | logic_setup, slow and fast, 5 % derate | at least 0 ns | 47.9 ns | | | | | sar_flow |
-| logic_hold, slow and fast, 5 % derate | at least 0 ns | 0.24 ns | | | | | sar_flow |
+| logic_hold, slow and fast, 5 % derate | at least 0 ns | 0.22 ns | | | | | sar_flow |
 | logic_route, routing and DRC violations | 0 | 0 | | | | | sar_flow |
 
 The four planted faults are each
@@ -93,17 +100,22 @@ caught by the check they aim at: R3's length slipped by a decimal point in
 the core (tuning_high), DVCCTA2's Z source units at half width in its
 schematic only (model_f0), cmp inverted in the controller (logic_bench), and
 R1 strapped to x1 in the layout (LVS of signoff/biquad_core.toml); the
-first three were caught in that run, the fourth in the run of
-signoff/biquad_core.toml on commit db68199, whose core is the present one.
-That run shared the machine's 8 cores with the drift runs of make
-long-runs, so its wall time does not stand for CI's.
+slipped R3 and the inverted cmp were caught in that run. There model_f0 gave
+no value, so the DVCCTA2 fault could not be judged; it was caught in the
+signoff run on commit f8c56f0, whose model bench and DVCCTA2 are the
+present ones. The fourth was caught in the run of signoff/biquad_core.toml
+on commit db68199, whose core is the present one. That run shared the
+machine's 8 cores with the release runs, so its wall time does not stand
+for CI's.
 
 The calibration runs once, and its code is then held while the die's
 temperature moves. Calibrated at one end of -40 to 105 C and read at -40, 27
 and 105 C, f0 stays within 2.17 % of 2.000 MHz and Q within 3.59 to 3.97 in
 all eight cases of make long-runs (tt at 1.80 V; ss at 1.62 V with high and
 with low R and C; ff at 1.98 V with low R and C; doc/long_runs.rst, section
-3, commit f8c56f0). Only that group of make long-runs was run on the present
+3, commit f8c56f0). The controller of commit dfe3833 lets the hold go later
+and calibrates the eight ends of those cases to the same codes, so those
+figures stand. Only that group of make long-runs was run on the present
 circuit. Its other groups and make crossings were last run on commit
 db68199, before the DAC's cascode and the 8.5 um detector lead (their pages
 in that commit): there five of the mismatch samples at slow, hot_lowv and
@@ -113,10 +125,18 @@ starved I_B1 and Q after calibration read 11.46 and 25.97, the X2 loop kept
 43.3 to 44.8 deg at four crossings, the vag buffer had no readable margin
 and start-up took up to 5.47 us at sf, 1.62 V, -40 C, and the tuning margin
 at code 63 fell to 0.7 %. These stand in signoff/pending, and so does a
-lasting oscillation of the filter that one mismatch draw at cold_rclow held
-from the release of the hold, drawn on a netlist whose DAC had eight more
-devices (signoff run of signoff/biquad.toml on commit f4ba575, extracted
-core; "Design notes", point 3.11).
+lasting large-signal oscillation of the filter: a 0.8 V burst at code 62
+starts it at cold_rclow, and on a netlist whose DAC had eight more devices
+(commit f4ba575) the release of the hold, then 1.49 us after en, threw one
+mismatch draw at cold_rclow into it ("Design notes", point 3.11). The hold is
+now let go 3.49 us after en, after the start-up transient of the bias and
+vag. `make release-runs` checks that release on mismatch draws: on commit
+dfe3833 the band-pass current of 40 draws at cold_rclow, from a power-up
+with the code held at 32, carries only the calibration signal through bit 5
+and after it (0.30 to 0.48 uA peak to peak), and so does that of 10 draws
+at each other corner (0.37 to 0.85 uA). Before that commit, with the
+release at 1.49 us, two of the 40 draws at cold_rclow rang at 9.09 and 7.02
+uA through bit 5, and none kept oscillating to 20 us.
 
 The datasheet (doc/datasheet.rst) gives these figures with the plots. The
 crossings of the range are recorded in doc/crossings.rst, and the long runs
@@ -195,6 +215,13 @@ datasheet's plots into doc/ with gnuplot, which it installs from Debian's
 gnuplot-nox where it is missing. `make sar-bench` and `make sar-flow` run the
 controller's testbench around the model and its OpenROAD flow, as the
 sign-off does.
+
+`make release-runs` runs the rows release_* of long_runs/biquad_long.toml
+outside CI, about eight CPU-hours: operating points at code 32 and the
+power-up with the code held at 32 on 40 mismatch draws at cold_rclow, the
+calibration from a power-up on the first five of them, and the power-up on
+10 draws at each other corner. signoff prints each row's verdict, and the
+runs stay in build/release.
 
 `make long-runs` runs the long cases on transistors, also outside CI: en
 dropped during calibration, a code held across the temperature range, the
