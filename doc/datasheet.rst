@@ -322,21 +322,29 @@ against 0.5 uA.
 The release of the hold is checked on mismatch draws by make release-runs
 (rows release_* of long_runs/biquad_long.toml, transistors with the
 extracted core, outside CI). At code 32, the code at the release, x1 lies
--68.0 to +39.4 mV from vag over 40 draws at cold_rclow (release_op, commit
-5413864). From a power-up, vdd ramped in 1 us and en raised 1.26 us later,
+-68.0 to +39.4 mV from vag over 40 draws at cold_rclow (``signoff sim
+long_runs/biquad_long.toml release_op --corner cold_rclow --samples 40`` on
+commit 5413864, extracted core). From a power-up, vdd ramped in 1 us and en raised 1.26 us later,
 with the code held at 32 and the controller letting nodes a and b go 3.49 us
 after en, the band-pass current of those 40 draws carries 0.30 to 0.48 uA
 peak to peak over cycles 5 to 8 of bit 5 and 0.30 to 0.48 uA from 16 to 20
 us after the start, which is the calibration signal alone (release
-testbench, signoff sim on commit dfe3833). At tt,
+testbench, ``signoff sim long_runs/biquad_long.toml release --corner
+cold_rclow --samples 40``). At tt,
 slow, fast and hot_lowv, 10 draws each carry 0.69 to 0.85, 0.44 to 0.62,
 0.37 to 0.43 and 0.42 to 0.50 uA over bit 5, the same as from 16 to 20 us,
-which is the calibration signal at code 32 there (same testbench and
-commit). The
+which is the calibration signal at code 32 there (``signoff sim
+long_runs/biquad_long.toml release --corner tt,slow,fast,hot_lowv --samples
+10``). The
 calibration from the same power-up on the first five draws at cold_rclow
 ends 1.35 to 1.95 % from 2.000 MHz with Q from 3.91 to 4.27, and 0.45 to
-0.49 uA after done (calibrate_ramp testbench, signoff sim on commit
-dfe3833). Before commit dfe3833 the hold was let go 1.49 us after en,
+0.49 uA after done (``signoff sim long_runs/biquad_long.toml calibrate_ramp
+--corner cold_rclow --samples 5``, on commit dfe3833). The release runs ran
+on the same controller before its commit was rebased onto the fixture's
+mend: at cold_rclow on commit 10956b0 and at the other corners on commit
+8b88740, each with the circuit and testbenches of dfe3833 (the rebase
+changed only the fixture's include, the pending list, the Makefile and rows
+of long_runs/biquad_long.toml). Before commit dfe3833 the hold was let go 1.49 us after en,
 where the start-up of the bias and vag kicks the free filter 0.8 us later,
 and draws 5 and 36 rang at 9.09 and 7.02 uA through bit 5; none kept
 oscillating to 20 us ("Design notes", point 1.54).
@@ -369,8 +377,9 @@ f0 stays within 2.17 % of 2.000 MHz and Q within 3.59 to 3.97 in all eight
 cases. Those runs predate the controller's later release of the hold (commit
 dfe3833). With it, the calibrations at the eight ends end at the same codes
 (the signoff run on commit 10956b0 at slow, hot_lowv, cold_rclow and fast,
-and the calibrate testbench of long_runs/biquad_long.toml by signoff sim on
-commit dfe3833 at the other four ends), and the circuit that holds the code
+and ``signoff sim long_runs/biquad_long.toml calibrate --corner
+tt_m40,tt_105,ss_1v62_105_rclow,ff_1v98_m40_rclow --samples 0`` on commit
+10956b0 at the other four ends, extracted core), and the circuit that holds the code
 is unchanged, so the table stands. The largest rise with the code held, +1.88 % from 105 to -40 C at ff,
 1.98 V, low R and C, comes after the native cascode of the DAC holds its
 units' drains at the drain level of their diode, and the 8.5 um lead of the

@@ -685,7 +685,25 @@ CI.
    before its rebase onto the fixture's mend) calibrated the five corners
    to the codes of commit f8c56f0 (24, 47, 8, 50, 9) and met every row but
    model_f0 and model_q, whose model bench had stopped on an include of the
-   fixture; signoff sim of the model bench on commit dfe3833 met both.
+   fixture (note 2.27); signoff sim of the model bench on commit dfe3833
+   met both.
+
+   The runs behind this note, each with the extracted core: ``signoff sim
+   long_runs/biquad_long.toml release_op --corner cold_rclow --samples
+   40``, ``... release --corner cold_rclow --samples 40`` and the same with
+   --seed 5, on commit 5413864; the sets with vdd up from the start ran an
+   earlier form of the release deck (the calibrate testbench's fixture, en
+   at 0.76 us, read 15 to 19 us after the start) on the working copy before
+   that commit, with and without --seed 3, and that form is not kept;
+   ``... calibrate_ramp --corner cold_rclow --samples 5`` on commit
+   7d97835; with the controller of dfe3833, ``... release --corner
+   cold_rclow --samples 40`` on commit 10956b0, ``... release --corner
+   tt,slow,fast,hot_lowv --samples 10`` on commit 8b88740 and ``...
+   calibrate_ramp --corner cold_rclow --samples 5`` on commit dfe3833
+   (the rebases between them changed only the fixture's include, rows of
+   long_runs/biquad_long.toml, the Makefile and the pending list). The two
+   runs of draw 50022 took the run deck of calibrate_ramp, sample 50001,
+   with the seed set to 50022 and the controller's design of each commit.
 
 2 Testbenches
 -------------
@@ -885,6 +903,23 @@ CI.
    vag grows to 6.4 uA, and draws 5 and 36 of set 1 rang through bit 5
    (note 1.54). The release testbench and calibrate_ramp start from the
    power-up (bench/fixture_ramp.spice).
+
+2.27 Nested include through $ROOT
+   When the fixture was split (commit 5413864), bench/fixture.spice took in
+   bench/fixture_loads.spice through $ROOT. signoff sets ROOT for its
+   decks, but the model bench writes its own decks and runs plain ngspice,
+   which stopped on the unset variable, so model_f0 and model_q gave no
+   value in the signoff run on commit 10956b0. The include is now relative
+   (commit 8942d9e): ngspice reads it beside the file that holds it, and
+   signoff inlines it the same way.
+
+2.28 Run folders link the controller's design
+   A signoff run folder holds the controller's design as a link to
+   build/sar/biquad_sar.vvp. A by-hand copy of such a folder kept the link,
+   and copying another design over it overwrote the build's design for a
+   few seconds, while other runs were starting. The by-hand run that
+   started then was stopped and run again; each by-hand folder now holds
+   its own copy of the design, and no cited run started in that window.
 
 3 Open points
 -------------

@@ -130,8 +130,10 @@ starts it at cold_rclow, and on a netlist whose DAC had eight more devices
 (commit f4ba575) the release of the hold, then 1.49 us after en, threw one
 mismatch draw at cold_rclow into it ("Design notes", point 3.11). The hold is
 now let go 3.49 us after en, after the start-up transient of the bias and
-vag. `make release-runs` checks that release on mismatch draws: on commit
-dfe3833 the band-pass current of 40 draws at cold_rclow, from a power-up
+vag. `make release-runs` checks that release on mismatch draws: with the
+controller of commit dfe3833 (transistors, extracted core, the runs named
+in section 7 of the datasheet) the band-pass current of 40 draws at
+cold_rclow, from a power-up
 with the code held at 32, carries only the calibration signal through bit 5
 and after it (0.30 to 0.48 uA peak to peak), and so does that of 10 draws
 at each other corner (0.37 to 0.85 uA). Before that commit, with the
